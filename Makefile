@@ -1,0 +1,49 @@
+# ==============================================================================
+# Makefile  Build, simulate and sign off the retention SRAM
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK      := ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD    := build
+PYTHON   ?= python3
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all setup netlists typical clean
+all: netlists
+
+# ------------------------------------------------------------------------------
+# Set-up of a fresh machine
+# ------------------------------------------------------------------------------
+
+# xschem exits 1 with no netlist on some runs where HOME has no .xschem folder.
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p $(HOME)/.xschem
+
+# ------------------------------------------------------------------------------
+# Leaf netlists
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D)
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $<
+	@test -s $@
+
+-include mk/*.mk
+
+# ------------------------------------------------------------------------------
+# Whole macro at typical, both patterns, all 64 words
+# ------------------------------------------------------------------------------
+
+typical: all
+	signoff sim signoff/sram.toml function --corner tt --at words=64 --samples 0
+
+clean:
+	rm -rf $(BUILD)

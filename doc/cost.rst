@@ -1,0 +1,63 @@
+..
+   ============================================================================
+   cost.rst  CPU cost of the whole-macro simulations
+   ============================================================================
+
+==========================
+CPU cost of the macro runs
+==========================
+
+1. Measurement
+==============
+
+The cost of a whole-macro transient was measured before the bench lengths and
+time limits were set. The run is ten cycles at 50 MHz (212 ns): four writes
+and five reads of words 0, 5 and 63, with every input driven through a 1 kohm
+source and a kit buffer and every DOUT loaded by sg13g2_inv_1. It uses the
+macro as built (sram16x16 with all leaves, about 2,480 devices, plus 70 in the
+drivers and loads). SLEEP, PRECHARGE and RELEASE are held by buffered static
+sources in place of the sequencer, which the benches add (about 350 devices,
+8 of them flip-flops), so a bench costs about 12% more a cycle than measured
+here. Each variant ran alone in its own folder with ``set num_threads=1``,
+with up to six other ngspice runs on the machine's eight cores, and was
+timed by ngspice's ``rusage all``:
+
+.. code-block:: sh
+
+   ngspice -b smoke.sp    # .option and .tran as in the table, rusage all
+
+The access time is that of the first read (word 0 after two writes, DOUT to
+half supply), checked against a reference run with reltol=1e-5, trtol=1 and
+a TMAX of 20 ps over the first 95 ns. The reference gives 1.4915 ns at tt.
+
+The results are given in the following table.
+
+=============  =================================  ==========  ===========  ==========  ===========
+Corner         Options (.tran TMAX)               CPU (s)     Iterations   Accepted    Access (ns)
+                                                                           points
+=============  =================================  ==========  ===========  ==========  ===========
+tt             gear, reltol=1e-3, trtol=1 (1 ns)  250         10,773       2,945       1.5031
+tt             gear, reltol=1e-3, trtol=1 (5 ns)  293         10,527       2,851       1.5031
+tt             gear, reltol=1e-3, trtol=7 (1 ns)  163         5,879        1,375       1.5225
+tt             gear, reltol=1e-4, trtol=7 (1 ns)  280         12,669       3,333       1.5008
+tt             trap, reltol=1e-3, trtol=1 (1 ns)  215         7,941        2,096       1.5023
+ss_cold        gear, reltol=1e-3, trtol=1 (1 ns)  286         11,409       3,061       2.4600
+=============  =================================  ==========  ===========  ==========  ===========
+
+The chosen setting (gear, reltol=1e-3, trtol=1) is within 0.8% of the
+reference. The default trtol of 7 halves the cost but puts the access time
+2.1% off. The 5 ns TMAX costs the same iterations as 1 ns on the active
+cycles, and its CPU time is higher only because the machine was busier
+during that run. At ss_cold the run costs 6% more iterations than at tt.
+The cost is 1,080 to 1,140 Newton iterations a cycle at about 23 ms each, or
+about 8 us per device and iteration.
+
+2. Benches
+==========
+
+The benches use gear with reltol=1e-3 and trtol=1, and a TMAX of 5 ns so
+that the clock-stopped holds of the retention and startup benches cost a
+fifth of the time points. The first run of the function bench (16 words, tt,
+pattern 0, ``signoff sim signoff/sram.toml function --corner tt --at words=16
+--samples 0``) took 15.9 minutes for 40.6 cycles, or 23.4 s a cycle with the
+sequencer in the loop.

@@ -1,0 +1,363 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# gen_benches.py  Types out the function, retention and startup decks
+# ==============================================================================
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import schedule as s  # noqa: E402
+
+TMAX_NS = 5.0
+INPUT_PINS = ["ce", "we"] + [f"a{i}" for i in range(6)] + [f"din{i}" for i in range(s.BITS)]
+
+LEVELS = {0: "0", 1: "{vdd}", "P": "{vdd*pattern}", "NP": "{vdd*(1-pattern)}"}
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def wrap(text, width=78):
+    lines, line = [], ""
+    for token in text.split(" "):
+        if line and len(line) + 1 + len(token) > width:
+            lines.append(line)
+            line = "+ " + token
+        else:
+            line = f"{line} {token}" if line else token
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def pwl(initial, changes):
+    """Digital waveform with 100 ps edges; each change is centred on its time."""
+    points = [(0.0, initial)]
+    current = initial
+    for time, level in sorted(changes, key=lambda item: item[0]):
+        if level == current:
+            continue
+        points.append((time - s.EDGE_NS / 2, current))
+        points.append((time + s.EDGE_NS / 2, level))
+        current = level
+    if len(points) == 1:
+        return f"dc {LEVELS[initial]}"
+    return "pwl(" + " ".join(f"{t:.3f}n {LEVELS[v]}" for t, v in points) + ")"
+
+
+def clock(edges):
+    changes = []
+    for edge in edges:
+        changes.append((edge, 1))
+        changes.append((edge + s.CYCLE_NS / 2, 0))
+    return pwl(0, changes)
+
+
+def bit_symbol(parity, invert=False):
+    """Data bit parity ^ pattern, as a level the deck evaluates."""
+    return "NP" if parity ^ invert else "P"
+
+
+def word_symbols(word, invert=False):
+    row, group = s.word_row(word), s.word_group(word)
+    return [bit_symbol((row + s.GROUPS * bit + group) % 2, invert) for bit in range(s.BITS)]
+
+
+def access_changes(ops, first_edge, origin=0.0):
+    """Input changes at the falling edge before each access edge."""
+    changes = {pin: [] for pin in INPUT_PINS}
+    for index, (kind, word) in enumerate(ops):
+        time = s.edge_ns(first_edge + index - 1, origin) + s.CYCLE_NS / 2
+        changes["ce"].append((time, 1))
+        changes["we"].append((time, 1 if kind == "W" else 0))
+        for bit in range(6):
+            changes[f"a{bit}"].append((time, (word >> bit) & 1))
+        if kind == "W":
+            for bit, symbol in enumerate(word_symbols(word)):
+                changes[f"din{bit}"].append((time, symbol))
+    end = s.edge_ns(first_edge + len(ops) - 1, origin) + s.CYCLE_NS / 2
+    changes["ce"].append((end, 0))
+    changes["we"].append((end, 0))
+    return changes
+
+
+def driver(pin, wave):
+    return "\n".join([
+        wrap(f"v{pin} {pin}_src 0 {wave}"),
+        f"r{pin} {pin}_src {pin}_in 1k",
+        f"xb{pin} {pin} {pin}_in vddh 0 sg13g2_buf_1",
+    ])
+
+
+def clock_driver(wave):
+    return "\n".join([
+        wrap(f"vclk clk_src 0 {wave}"),
+        "rclk clk_src clk_in 1k",
+        "xbclk clk clk_in vddh 0 sg13g2_buf_4",
+    ])
+
+
+def cell_ic(value_of, keyword=".ic"):
+    lines = []
+    for bit in range(s.BITS):
+        for group in range(s.GROUPS):
+            column = s.GROUPS * bit + group
+            for row in range(s.ROWS):
+                symbol = value_of(row, column)
+                other = {"P": "NP", "NP": "P"}[symbol]
+                node = f"xdut.xslice{bit}.xcol{group}.xcell{row}"
+                lines.append(f"{keyword} v({node}.q)={LEVELS[symbol]} "
+                             f"v({node}.qb)={LEVELS[other]}")
+    return "\n".join(lines)
+
+
+def cell_high_ic(value_of):
+    """Hold only each cell's high node, so that the low node settles at VGND.
+
+    Holding the low node at 0 V would drain VGND through the on pull-down
+    while the operating point is solved."""
+    lines = [".param held_pattern = {pattern}"]
+    for pattern in (0, 1):
+        lines.append(".if (held_pattern == 0)" if pattern == 0 else ".else")
+        for bit in range(s.BITS):
+            for group in range(s.GROUPS):
+                column = s.GROUPS * bit + group
+                for row in range(s.ROWS):
+                    node = f"xdut.xslice{bit}.xcol{group}.xcell{row}"
+                    q_high = (value_of(row, column) == "P") == (pattern == 1)
+                    lines.append(f".ic v({node}.{'q' if q_high else 'qb'})={{vdd}}")
+    lines.append(".endif")
+    return "\n".join(lines)
+
+
+def register_ic(word):
+    """Input registers of the control as if they had taken the idle inputs.
+
+    A kit dfrbp_1 keeps its state on net5 (equal to Q) and net2 while the
+    clock is low. Left free, the operating point finds them metastable."""
+    held = {"xregce": 0, "xregwe": 0}
+    for bit in range(6):
+        held[f"xrega{bit}"] = (word >> bit) & 1
+    for bit in range(s.BITS):
+        held[f"xregd{bit}"] = 0
+    lines = []
+    for name, value in held.items():
+        node = f"xdut.xctrl.{name}"
+        lines.append(f".ic v({node}.net5)={LEVELS[value]} v({node}.net2)={LEVELS[1 - value]}")
+    return "\n".join(lines)
+
+
+# The DC reference of VGND is the operating point of a separate analysis,
+# solved with only the stored nodes held. A plain op is no use here, because
+# ngspice applies no .ic to it and gmin stepping drops every .nodeset, which
+# leaves the cells and flops metastable.
+DC_REFERENCE = "tran 0.1n 0.1n\nwrdata retention_op.txt v(xdut.vgnd) v(release)\ndestroy all"
+
+
+# ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
+
+def banner(name, title):
+    rule = "* " + "=" * 78
+    return f"{title}\n{rule}\n* {name}  {title}\n{rule}\n* Generated by scripts/gen_benches.py; edit the script, not this file.\n"
+
+
+COMMON = """
+.include spice/sram_column.spice
+.include spice/sram_slice.spice
+.include spice/sram16x16.spice
+.include build/seq/sram_seq.spice
+
+* supplies, one branch each
+{supplies}
+vvddh   vddh   0 {{vdd}}
+
+* macro, sequencer and loads
+xdut clk ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3 dout0 dout1 dout2 dout3
++ sleep release precharge vdda vddp 0 sram16x16
+xseq clk rst_n pd_req sleep release precharge ready vddseq 0 sram_seq
+xload0 nload0 dout0 vddh 0 sg13g2_inv_1
+xload1 nload1 dout1 vddh 0 sg13g2_inv_1
+xload2 nload2 dout2 vddh 0 sg13g2_inv_1
+xload3 nload3 dout3 vddh 0 sg13g2_inv_1
+"""
+
+STEADY = """vvdda   vdda   0 {vdd}
+vvdd    vddp   0 {vdd}
+vvddseq vddseq 0 {vdd}"""
+
+SAVED = ("v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(din0) v(din1) v(din2) "
+         "v(din3) v(dout0) v(dout1) v(dout2) v(dout3) v(ready) v(sleep) v(release) v(pd_req) "
+         "v(xdut.vgnd) vvdda#branch vvdd#branch vvddseq#branch")
+
+
+def control(name, before=""):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    if before:
+        lines.append(before)
+    lines.append(wrap(f"save {SAVED}"))
+    lines.append("run")
+    lines.append(wrap(f"wrdata {name}.txt {SAVED}"))
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def tran(stop_ns):
+    return f".tran 0.1n {stop_ns:.1f}n 0 {TMAX_NS:g}n"
+
+
+# ------------------------------------------------------------------------------
+# Function
+# ------------------------------------------------------------------------------
+
+def function_block(words):
+    ops = s.function_ops(words)
+    first = s.FIRST_ACCESS_EDGE
+    last_edge = first + len(ops)
+    edges = [s.edge_ns(k) for k in range(last_edge + 1)]
+    changes = access_changes(ops, first)
+    parts = [f"* {words} words, {len(ops)} accesses", clock_driver(clock(edges))]
+    for pin in INPUT_PINS:
+        parts.append(driver(pin, pwl(0, changes[pin])))
+    parts.append(tran(s.edge_ns(last_edge) + 2.0))
+    return "\n".join(parts)
+
+
+def function_deck():
+    out = [banner("function.sp", "function bench of the retention SRAM macro")]
+    out.append(COMMON.format(supplies=STEADY))
+    out.append("* sequencer inputs")
+    out.append(driver("rst_n", pwl(0, [(s.RESET_RELEASE_NS, 1)])))
+    out.append(driver("pd_req", pwl(0, [])))
+    out.append("")
+    out.append("* host accesses")
+    out.append(".param run_words = {words}")
+    out.append(".if (run_words == 64)")
+    out.append(function_block(64))
+    out.append(".else")
+    out.append(function_block(16))
+    out.append(".endif")
+    out.append("")
+    out.append("* preload with the complement of the pattern")
+    out.append(cell_ic(lambda row, column: bit_symbol((row + column) % 2, invert=True)))
+    out.append("")
+    out.append(control("function"))
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Retention
+# ------------------------------------------------------------------------------
+
+def retention_block(words):
+    ops = s.retention_ops(words)
+    origin = s.WAKE_CLOCK_NS
+    last_edge = s.FIRST_READ_EDGE + len(ops)
+    edges = [s.edge_ns(k, origin) for k in range(last_edge + 1)]
+    request = s.edge_ns(s.REQUEST_EDGE, origin) + s.REQUEST_AFTER_EDGE_NS
+    parts = [f"* {words} words read after the wake", clock_driver(clock(edges)),
+             driver("pd_req", pwl(1, [(request, 0)]))]
+    address = {f"a{bit}": [] for bit in range(6)}
+    for index, (_, word) in enumerate(ops):
+        time = 0.0 if index == 0 else s.edge_ns(s.FIRST_READ_EDGE + index - 1, origin) + s.CYCLE_NS / 2
+        for bit in range(6):
+            address[f"a{bit}"].append((time, (word >> bit) & 1))
+    for bit in range(6):
+        pin = f"a{bit}"
+        initial = address[pin][0][1]
+        parts.append(driver(pin, pwl(initial, address[pin][1:])))
+    first_word = ops[0][1]
+    for bit, symbol in enumerate(word_symbols(first_word, invert=True)):
+        other = {"P": "NP", "NP": "P"}[symbol]
+        node = f"xdut.xslice{bit}.xsa"
+        parts.append(f".ic v({node}.q)={LEVELS[symbol]} v({node}.qn)={LEVELS[other]}")
+        parts.append(f".nodeset v({node}.q)={LEVELS[symbol]} v({node}.qn)={LEVELS[other]}")
+    parts.append(tran(s.edge_ns(last_edge, origin) + 2.0))
+    return "\n".join(parts)
+
+
+def retention_deck():
+    out = [banner("retention.sp", "retention bench of the retention SRAM macro")]
+    out.append(COMMON.format(supplies=STEADY))
+    out.append("* host: a register stage that presents its read after it sees ready")
+    out.append(driver("host_rst", pwl(0, [(s.HOLD_NS, 1)])))
+    out.append("xhost host_ce clk ready host_rst vddh 0 sg13g2_dfrbpq_1")
+    out.append("xbce ce host_ce vddh 0 sg13g2_buf_1")
+    out.append(driver("rst_n", pwl(1, [])))
+    out.append(driver("we", pwl(0, [])))
+    for bit in range(s.BITS):
+        out.append(driver(f"din{bit}", pwl(0, [])))
+    out.append("")
+    out.append(".param run_words = {words}")
+    out.append(".if (run_words == 64)")
+    out.append(retention_block(64))
+    out.append(".else")
+    out.append(retention_block(16))
+    out.append(".endif")
+    out.append("")
+    out.append("* held data, input registers and the sequencer in power-down")
+    out.append(".include build/seq/sram_seq_powerdown.ic")
+    out.append(cell_high_ic(lambda row, column: bit_symbol((row + column) % 2)))
+    out.append(register_ic(s.retention_ops(16)[0][1]))
+    out.append("")
+    out.append(control("retention", before=DC_REFERENCE))
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Startup
+# ------------------------------------------------------------------------------
+
+def startup_deck():
+    ops = s.startup_ops()
+    reads = [op for op in ops if op[0] == "R"]
+    first = s.STARTUP_RESET_EDGE + s.FIRST_ACCESS_EDGE
+    entry = first + len(ops)
+    stop_edge = entry + s.ENTRY_CLOCK_EDGES
+    origin = s.edge_ns(stop_edge) + s.CYCLE_NS + s.SETTLE_NS
+    wake_last = s.FIRST_READ_EDGE + len(reads)
+    edges = [s.edge_ns(k) for k in range(stop_edge + 1)]
+    edges += [s.edge_ns(k, origin) for k in range(wake_last + 1)]
+
+    changes = access_changes(ops, first)
+    later = access_changes(reads, s.FIRST_READ_EDGE, origin)
+    for pin in INPUT_PINS:
+        changes[pin] += later[pin]
+
+    ramp = f"pwl(0 0 {s.RAMP_NS:g}n {{vdd}})"
+    supplies = "\n".join([f"vvdda   vdda   0 {ramp}", f"vvdd    vddp   0 {ramp}",
+                          f"vvddseq vddseq 0 {ramp}"])
+    out = [banner("startup.sp", "startup bench of the retention SRAM macro")]
+    out.append(COMMON.format(supplies=supplies))
+    out.append("* the checkerboard is written after the start")
+    out.append(".param pattern = 0")
+    out.append("")
+    out.append("* brown-out start in reset, then power-down entry from VGND at VSS")
+    out.append(clock_driver(clock(edges)))
+    out.append(driver("rst_n", pwl(0, [(s.edge_ns(s.STARTUP_RESET_EDGE) - s.CYCLE_NS / 2, 1)])))
+    request_up = s.edge_ns(entry) - s.CYCLE_NS / 2
+    request_down = s.edge_ns(s.REQUEST_EDGE, origin) + s.REQUEST_AFTER_EDGE_NS
+    out.append(driver("pd_req", pwl(0, [(request_up, 1), (request_down, 0)])))
+    for pin in INPUT_PINS:
+        out.append(driver(pin, pwl(0, changes[pin])))
+    out.append(tran(s.edge_ns(wake_last, origin) + 2.0))
+    out.append("")
+    out.append(control("startup"))
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+def main(argv):
+    folder = pathlib.Path(argv[1] if len(argv) > 1 else "benches")
+    (folder / "function.sp").write_text(function_deck())
+    (folder / "retention.sp").write_text(retention_deck())
+    (folder / "startup.sp").write_text(startup_deck())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

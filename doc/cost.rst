@@ -44,6 +44,11 @@ tt             trap, reltol=1e-3, trtol=1 (1 ns)  215         7,941        2,096
 ss_cold        gear, reltol=1e-3, trtol=1 (1 ns)  286         11,409       3,061       2.4600
 =============  =================================  ==========  ===========  ==========  ===========
 
+A last variant adds KLU to the chosen setting (gear, reltol=1e-3, trtol=1,
+1 ns). It takes the same 10,773 iterations and gives the same access time to
+0.1 ps, in 211 s of CPU, of which 6.8 s is factorisation against 23.9 s with
+the default sparse solver.
+
 The chosen setting (gear, reltol=1e-3, trtol=1) is within 0.8% of the
 reference. The default trtol of 7 halves the cost but puts the access time
 2.1% off. The 5 ns TMAX costs the same iterations as 1 ns on the active
@@ -52,10 +57,20 @@ during that run. At ss_cold the run costs 6% more iterations than at tt.
 The cost is 1,080 to 1,140 Newton iterations a cycle at about 23 ms each, or
 about 8 us per device and iteration.
 
-2. Benches
+2. Solver
+=========
+
+At sf_cold the default sparse solver pivots badly on the macro's matrix. A
+12-cycle copy of the 16-word function run (pattern 0) took 8,981 iterations,
+718 a cycle, but 463 s of transient CPU, of which 229 s was factorisation,
+and 272 s more for the initial operating point. With KLU the same run took
+172 s of transient CPU and 36 s for the operating point. Every simulation
+therefore uses KLU.
+
+3. Benches
 ==========
 
-The benches use gear with reltol=1e-3 and trtol=1, and a TMAX of 5 ns so
+The benches use gear with reltol=1e-3, trtol=1 and KLU, and a TMAX of 5 ns so
 that the clock-stopped holds of the retention and startup benches cost a
 fifth of the time points. The first run of the function bench (16 words, tt,
 pattern 0, ``signoff sim signoff/sram.toml function --corner tt --at words=16

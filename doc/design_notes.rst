@@ -79,6 +79,40 @@ Fix: the benches use a TMAX of 5 ns, which left the access time unchanged
 within 0.3 ps on the 10-cycle run and cut the idle points by five. Only the
 typical corner writes all 64 words.
 
+7. The function bench at sf_cold ran past its time limit
+========================================================
+
+The 16-word function runs at sf_cold did not finish within 30 minutes,
+while those at ss_cold did. A 12-cycle copy of the run showed fewer Newton
+iterations a cycle than at tt (718 against 1,080) but 52 ms an iteration,
+half of it in the factorisation of ngspice's default sparse solver, which
+pivoted badly on this matrix.
+
+Fix: every simulation uses KLU (``klu`` in the [spice] options of
+signoff/sram.toml). The same 12 cycles took 172 s in place of 463 s, and the
+10-cycle tt run gave the same iterations and access time to 0.1 ps.
+
+8. The startup bench stopped during the supply ramp
+===================================================
+
+The first startup run stopped at 131 ns with "timestep too small" on a node
+of the control's clock buffer. The bench's input drivers sat on a steady
+supply while the macro's supplies ramped from zero, so every input was driven
+far above the supply of the gate it fed.
+
+Fix: the drivers' supply ramps with the macro's, as a host on the same
+brown-out would.
+
+9. The retention run ended before its last read was sampled
+===========================================================
+
+The host keeps ce high after the wake, so the macro registers a read at
+every edge to the end of the run. The run stopped 2 ns after the last edge,
+and the judge, which samples DOUT 1 ns before the next edge, stopped with an
+error.
+
+Fix: the retention run lasts a full cycle past its last edge.
+
 6. signoff did not see the word count
 =====================================
 

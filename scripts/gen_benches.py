@@ -98,17 +98,20 @@ def clock_driver(wave):
     ])
 
 
-def cell_ic(value_of, keyword=".ic"):
-    lines = []
+def cells():
+    """Every cell as (row, column, flattened instance name)."""
     for bit in range(s.BITS):
         for group in range(s.GROUPS):
-            column = s.GROUPS * bit + group
             for row in range(s.ROWS):
-                symbol = value_of(row, column)
-                other = {"P": "NP", "NP": "P"}[symbol]
-                node = f"xdut.xslice{bit}.xcol{group}.xcell{row}"
-                lines.append(f"{keyword} v({node}.q)={LEVELS[symbol]} "
-                             f"v({node}.qb)={LEVELS[other]}")
+                yield row, s.GROUPS * bit + group, f"xdut.xslice{bit}.xcol{group}.xcell{row}"
+
+
+def cell_ic(value_of):
+    lines = []
+    for row, column, node in cells():
+        symbol = value_of(row, column)
+        other = {"P": "NP", "NP": "P"}[symbol]
+        lines.append(f".ic v({node}.q)={LEVELS[symbol]} v({node}.qb)={LEVELS[other]}")
     return "\n".join(lines)
 
 
@@ -120,13 +123,9 @@ def cell_high_ic(value_of):
     lines = [".param held_pattern = {pattern}"]
     for pattern in (0, 1):
         lines.append(".if (held_pattern == 0)" if pattern == 0 else ".else")
-        for bit in range(s.BITS):
-            for group in range(s.GROUPS):
-                column = s.GROUPS * bit + group
-                for row in range(s.ROWS):
-                    node = f"xdut.xslice{bit}.xcol{group}.xcell{row}"
-                    q_high = (value_of(row, column) == "P") == (pattern == 1)
-                    lines.append(f".ic v({node}.{'q' if q_high else 'qb'})={{vdd}}")
+        for row, column, node in cells():
+            q_high = (value_of(row, column) == "P") == (pattern == 1)
+            lines.append(f".ic v({node}.{'q' if q_high else 'qb'})={{vdd}}")
     lines.append(".endif")
     return "\n".join(lines)
 
@@ -172,7 +171,6 @@ COMMON = """
 
 * supplies, one branch each
 {supplies}
-vvddh   vddh   0 {{vdd}}
 
 * macro, sequencer and loads
 xdut clk ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3 dout0 dout1 dout2 dout3
@@ -186,7 +184,8 @@ xload3 nload3 dout3 vddh 0 sg13g2_inv_1
 
 STEADY = """vvdda   vdda   0 {vdd}
 vvdd    vddp   0 {vdd}
-vvddseq vddseq 0 {vdd}"""
+vvddseq vddseq 0 {vdd}
+vvddh   vddh   0 {vdd}"""
 
 SAVED = ("v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(din0) v(din1) v(din2) "
          "v(din3) v(dout0) v(dout1) v(dout2) v(dout3) v(ready) v(sleep) v(release) v(pd_req) "
@@ -275,7 +274,9 @@ def retention_block(words):
         node = f"xdut.xslice{bit}.xsa"
         parts.append(f".ic v({node}.q)={LEVELS[symbol]} v({node}.qn)={LEVELS[other]}")
         parts.append(f".nodeset v({node}.q)={LEVELS[symbol]} v({node}.qn)={LEVELS[other]}")
-    parts.append(tran(s.edge_ns(last_edge, origin) + 2.0))
+    # The host keeps reading the last word until the end, so the run covers
+    # the last edge's whole cycle.
+    parts.append(tran(s.edge_ns(last_edge, origin) + s.CYCLE_NS))
     return "\n".join(parts)
 
 
@@ -329,8 +330,10 @@ def startup_deck():
         changes[pin] += later[pin]
 
     ramp = f"pwl(0 0 {s.RAMP_NS:g}n {{vdd}})"
+    # The host's drivers share the brown-out, so no input rises above the
+    # macro's supply during the ramp.
     supplies = "\n".join([f"vvdda   vdda   0 {ramp}", f"vvdd    vddp   0 {ramp}",
-                          f"vvddseq vddseq 0 {ramp}"])
+                          f"vvddseq vddseq 0 {ramp}", f"vvddh   vddh   0 {ramp}"])
     out = [banner("startup.sp", "startup bench of the retention SRAM macro")]
     out.append(COMMON.format(supplies=supplies))
     out.append("* the checkerboard is written after the start")

@@ -1,0 +1,70 @@
+..
+   ============================================================================
+   benches.rst  Testbenches of the macro
+   ============================================================================
+
+==========
+Testbenches
+==========
+
+1. Set-up
+=========
+
+Every macro bench instantiates sram16x16 with the sequencer's kit-cell
+netlist beside it, on its own supply branch (VDDARRAY, VDD and the
+sequencer's VDD, each a separate source, so each current is measured). Every
+input is driven from a PWL source with 100 ps edges through 1 kohm and a kit
+buffer (sg13g2_buf_1, the clock sg13g2_buf_4), and every DOUT bit is loaded by
+an sg13g2_inv_1. The clock runs at 50 MHz with its first rising edge at
+10 ns, and the host changes its inputs at the falling edge before the access.
+
+The decks are typed out by ``scripts/gen_benches.py`` from the word order and
+timing in ``benches/schedule.py``. ``benches/memcheck.py`` samples the pins 1
+ns before each rising edge, keeps its own copy of the memory and prints the
+figures. It takes the access time as the last DOUT crossing of half the
+supply after the read's edge, and only from correct reads that change DOUT.
+
+2. Benches
+==========
+
+The benches and the figures they print are listed below.
+
+==========  ==================================================================  =========================
+Bench       Run                                                                 Figures
+==========  ==================================================================  =========================
+function    Reset release at 25 ns, cells preloaded with the complement of the  errors, access_ns,
+            pattern, first access at the eighth edge. Writes word w and reads   idd_active_ua
+            an earlier word whose row-mates in the run are all written (64
+            words: w - 4, then 60 to 63; 16 words: one a row in column group
+            floor(r/2) mod 4, the previous word).
+retention   Starts in Power-down with the data held, DOUT set to the            errors, idd_pd_na,
+            complement of the first word read and the clock stopped. Holds 10   wake_ns, and the guard
+            us, restarts the clock, lowers pd_req 0.1 ns after the second       figures below
+            edge, and a host register stage raises ce on the edge after it
+            sees ready. Reads back the run's 16 words.
+startup     VDDARRAY, VDD and the drivers ramp from zero in 200 ns with rst_n   errors, vgnd_settled_mv
+            low, reset is released, four words are written and read, pd_req
+            rises, ten more edges enter Power-down from VGND at VSS, the clock
+            stops for 20 us, then the macro wakes and reads the words again.
+snm         Read butterfly of one cell with WL, BL and BLB at the supply, each  read_snm_mv
+            storage node forced in turn. The signed margin is the smaller
+            lobe, negative when a lobe closes.
+==========  ==================================================================  =========================
+
+The retention bench also prints V(RELEASE) and VGND at the start and end of
+the hold, the VGND of a separate DC solution and the current of each supply
+branch. It fails unless RELEASE is below a tenth of the supply and VGND is
+within 5 mV of the DC solution at both ends. The DC solution is the operating
+point of a separate zero-length transient, solved with only the stored nodes
+held (the high node of every cell, the sequencer's flops and the control's
+input registers), because a plain operating point loses every ``.nodeset``
+in gmin stepping and leaves the cells metastable.
+
+3. Tests
+========
+
+The judges are tested in tests/ on cases in tests/cases/ (memcheck, snm).
+Each case has a known answer. A wrong bit, a missing read, a slow read in
+either order, a garbled or missing waveform, RELEASE left high and VGND off
+its DC value must each be caught. tests/test_generated.py checks that the
+committed decks and array netlists equal their generators' output.

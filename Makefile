@@ -22,7 +22,8 @@ all: netlists
 
 # xschem exits 1 with no netlist on some runs where HOME has no .xschem folder.
 setup:
-	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt || \
+	    $(PYTHON) -m pip install -q --break-system-packages -r requirements.txt
 	mkdir -p $(HOME)/.xschem
 
 # ------------------------------------------------------------------------------

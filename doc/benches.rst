@@ -3,9 +3,9 @@
    benches.rst  Testbenches of the macro
    ============================================================================
 
-==========
+===========
 Testbenches
-==========
+===========
 
 1. Set-up
 =========
@@ -43,9 +43,11 @@ retention   Starts in Power-down with the data held, DOUT set to the            
             edge, and a host register stage raises ce on the edge after it
             sees ready. Reads back the run's 16 words.
 startup     VDDARRAY, VDD and the drivers ramp from zero in 200 ns with rst_n   errors, vgnd_settled_mv
-            low, reset is released, four words are written and read, pd_req
-            rises, ten more edges enter Power-down from VGND at VSS, the clock
-            stops for 20 us, then the macro wakes and reads the words again.
+            low and the clock stopped, the clock starts at 230 ns and the
+            reset is released at 400 ns, four words are written and read,
+            pd_req rises, ten more edges enter Power-down from VGND at VSS,
+            the clock stops for 20 us, then the macro wakes and reads the
+            words again.
 snm         Read butterfly of one cell with WL, BL and BLB at the supply, each  read_snm_mv
             storage node forced in turn. The signed margin is the smaller
             lobe, negative when a lobe closes.
@@ -58,7 +60,8 @@ within 5 mV of the DC solution at both ends. The DC solution is the operating
 point of a separate zero-length transient, solved with only the stored nodes
 held (the high node of every cell, the sequencer's flops and the control's
 input registers), because a plain operating point loses every ``.nodeset``
-in gmin stepping and leaves the cells metastable.
+in gmin stepping and leaves the cells metastable. The startup bench alone uses
+trapezoidal integration (doc/design_notes.rst).
 
 3. Tests
 ========

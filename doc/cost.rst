@@ -72,7 +72,31 @@ therefore uses KLU.
 
 The benches use gear with reltol=1e-3, trtol=1 and KLU, and a TMAX of 5 ns so
 that the clock-stopped holds of the retention and startup benches cost a
-fifth of the time points. The first run of the function bench (16 words, tt,
-pattern 0, ``signoff sim signoff/sram.toml function --corner tt --at words=16
---samples 0``) took 15.9 minutes for 40.6 cycles, or 23.4 s a cycle with the
-sequencer in the loop.
+fifth of the time points. The table below gives the wall time of each run
+made while the design was built, from its run folder's file times. Six to
+ten ngspice runs shared the eight cores, so each run had about one core. The
+runs marked "no" used the default sparse solver, before KLU was adopted.
+
+=========  ========  ========  ======  ===========================================
+Bench      Corner    Words     KLU     Wall time a run (min)
+=========  ========  ========  ======  ===========================================
+function   tt        64        no      53 (137 cycles, 23 s a cycle)
+function   tt        16        no      15 (41 cycles)
+function   ss_cold   16        no      17 to 18
+function   sf_cold   16        no      past the 30-minute limit, not finished
+function   sf_cold   16        yes     13
+function   ff_hot    16        yes     11 to 12
+function   fs_hot    16        yes     11
+retention  tt        16        no      12
+retention  ss_cold   16        no      21 to 23
+retention  sf_cold   16        no      11 to 12
+retention  ff_hot    16        no      9 to 10
+retention  fs_hot    16        no      24
+=========  ========  ========  ======  ===========================================
+
+From these, a whole ``signoff run`` is estimated at about 470 CPU-minutes
+(two 64-word function runs of about 45 minutes with KLU, 14 16-word function
+runs including the four mismatch runs, 10 retention runs, 5 startup runs and
+50 short snm runs), or about an hour on eight cores, inside CI's 120 minutes
+but above the 30-minute aim. The time limits in signoff/sram.toml are 90
+minutes for the function bench, 40 for retention and 45 for startup.

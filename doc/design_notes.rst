@@ -101,7 +101,20 @@ supply while the macro's supplies ramped from zero, so every input was driven
 far above the supply of the gate it fed.
 
 Fix: the drivers' supply ramps with the macro's, as a host on the same
-brown-out would.
+brown-out would. That cleared tt and ff_hot, but ss_cold, sf_cold and fs_hot
+still stopped the same way between 120 and 190 ns, on the control's clock
+buffer or the clock pin, while the clock toggled at a supply of 0.6 to 1 V.
+The clock now starts one cycle after the ramp, still eight cycles ahead of
+the reset release. With the clock held low, tt, ss_cold and fs_hot still
+stopped, at 124 to 252 ns, on the same buffer. Neither reltol=1e-4, nor a
+gmin of 1e-15, nor the default sparse solver in place of KLU changed that on
+the first 450 ns at tt, while trapezoidal integration passed that span at tt,
+ss_cold, sf_cold and fs_hot (scratch copies of the signoff run decks).
+
+Fix: the startup deck sets ``.option method=trap``, and its clock starts after
+the ramp. With trapezoidal integration and the clock running through the ramp
+ss_cold still stopped at 181 ns, so that case is not simulated and stays on
+the pending list.
 
 9. The retention run ended before its last read was sampled
 ===========================================================

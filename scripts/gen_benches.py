@@ -321,7 +321,10 @@ def startup_deck():
     stop_edge = entry + s.ENTRY_CLOCK_EDGES
     origin = s.edge_ns(stop_edge) + s.CYCLE_NS + s.SETTLE_NS
     wake_last = s.FIRST_READ_EDGE + len(reads)
-    edges = [s.edge_ns(k) for k in range(stop_edge + 1)]
+    # The clock starts a cycle after the ramp. With edges during the ramp the
+    # run stops with "timestep too small" at ss_cold, sf_cold and fs_hot.
+    edges = [s.edge_ns(k) for k in range(stop_edge + 1)
+             if s.edge_ns(k) > s.RAMP_NS + s.CYCLE_NS]
     edges += [s.edge_ns(k, origin) for k in range(wake_last + 1)]
 
     changes = access_changes(ops, first)
@@ -347,6 +350,11 @@ def startup_deck():
     out.append(driver("pd_req", pwl(0, [(request_up, 1), (request_down, 0)])))
     for pin in INPUT_PINS:
         out.append(driver(pin, pwl(0, changes[pin])))
+    out.append("")
+    out.append("* Trapezoidal integration for this bench alone. With gear, the ramp")
+    out.append("* stopped with \"timestep too small\" in the control's clock buffer at")
+    out.append("* tt, ss_cold and fs_hot, with the clock still low.")
+    out.append(".option method=trap")
     out.append(tran(s.edge_ns(wake_last, origin) + 2.0))
     out.append("")
     out.append(control("startup"))

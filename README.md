@@ -39,16 +39,72 @@ schematics (xschem/), the SPICE levels above them (spice/) and the sequencer
 ## 2. Results
 
 The table below gives the figures measured so far against the
-specification's limits. Each names the run that made it. All come from the
-schematic (leaf xschem netlists, the SPICE levels above them and the
-synthesised sequencer as kit cells), with estimated wire loads.
+specification's limits. All come from the schematic (the leaf xschem
+netlists, the SPICE levels above them and the synthesised sequencer as kit
+cells, with estimated wire loads), at the corners of signoff/sram.limits.toml.
+Each was made by the `signoff sim` run named in the last column, on this
+revision's sources, and CI's `signoff run` repeats them all.
 
-| Row | Figure | Limit | Corner | Run |
+| Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| function_tt | see doc/results.rst | 0 wrong bits | tt | `make typical` |
+| function_tt | 0 bits | 0 wrong bits, both patterns, all 64 words | tt | A |
+| function | 0 bits | 0 wrong bits, both patterns, 16 words | tt, ss_cold, sf_cold, ff_hot, fs_hot | B |
+| read_access | 5 ns | 2.370 ns | ss_cold | B |
+| read_access_stretch | 3 ns (stretch) | 2.370 ns, met | ss_cold | B |
+| active_current | 100 uA | 66.65 uA | tt | A |
+| retention | 0 bits | 0 wrong bits, both patterns, 16 words | all five | C |
+| standby_current | 40 nA | 23.96 nA (VDDARRAY 2.79, VDD 15.71, sequencer 5.46) | tt | C |
+| standby_current_stretch | 500 nA (stretch) | 860 nA, not met | ff_hot | C |
+| wake | 100 ns | 82.58 ns | ss_cold | C |
+| startup | 0 bits | 0 wrong bits | all five | D |
+| read_snm_mean | 30 mV | 213.4 mV (mean of 50 samples) | ss_cold, 70 C | E |
+| read_snm_5sigma_mv (goal) | 30 mV | 158.2 mV (sigma 11.0 mV) | ss_cold, 70 C | E |
+| retention_pfail | 1e-9 | not built (the model); the hand estimate needs 139 mV of fresh hold margin against 423 mV | ss_cold, 70 C | F |
+| model_agreement, seq_* | | not built | | |
+
+The runs are:
+
+- A: `signoff sim signoff/sram.toml function --corner tt --at words=64 --samples 0` (`make typical`)
+- B: `signoff sim signoff/sram.toml function --corner CORNER --at words=16 --samples 0`
+- C: `signoff sim signoff/sram.toml retention --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0`
+- D: `signoff sim signoff/sram.toml startup --samples 0`
+- E: `signoff sim signoff/sram.toml snm`
+- F: `scripts/hand_mpfp.py` on `benches/hold_margin.sp` (doc/mpfp_estimate.rst)
+
+The function figures at each corner are given in the following table.
+
+| Corner | Access (ns) | Active current (uA) |
+|---|---|---|
+| tt (64 words) | 1.513 | 66.65 |
+| tt | 1.512 | 66.44 |
+| ss_cold | 2.370 | 59.15 |
+| sf_cold | 1.904 | 59.52 |
+| ff_hot | 1.113 | 77.22 |
+| fs_hot | 1.934 | 59.68 |
+
+In power-down the array's virtual ground settles as given below (retention
+bench, both patterns alike). The currents are the power-down totals of macro
+and sequencer.
+
+| Corner | VGND (mV) | Power-down current (nA) | Wake (ns) |
+|---|---|---|---|
+| tt | 121.0 | 23.96 | 81.60 |
+| ss_cold | 142.5 | 1.54 | 82.58 |
+| sf_cold | 164.2 | 14.27 | 82.04 |
+| ff_hot | 209.3 | 859.98 | 81.15 |
+| fs_hot | 110.8 | 86.68 | 82.08 |
+
+The startup bench reads back correctly at every corner. Twenty microseconds
+after power-down entry from VGND at VSS, VGND has reached 84.4 mV at tt,
+208.7 mV at ff_hot and 110.3 mV at fs_hot, but only 18.0 mV at sf_cold and
+-19.5 mV at ss_cold (run D). At the cold corners the fall of RELEASE couples
+VGND below VSS through the sleep switch and the array's leakage (0.18 nA at
+ss_cold) recharges it slowly, so the clamp's settling there takes far longer
+than the bench's hold.
 
 Rows that are not met yet, and parts not built yet, are listed in
-signoff/pending, which CI prints.
+signoff/pending, which CI prints. The CPU cost of the runs is in
+doc/cost.rst, and the failures met on the way in doc/design_notes.rst.
 
 ## 3. Tools
 

@@ -94,9 +94,17 @@ retention  ff_hot    16        no      9 to 10
 retention  fs_hot    16        no      24
 =========  ========  ========  ======  ===========================================
 
-From these, a whole ``signoff run`` is estimated at about 470 CPU-minutes
-(two 64-word function runs of about 45 minutes with KLU, 14 16-word function
-runs including the four mismatch runs, 10 retention runs, 5 startup runs and
-50 short snm runs), or about an hour on eight cores, inside CI's 120 minutes
-but above the 30-minute aim. The time limits in signoff/sram.toml are 90
-minutes for the function bench, 40 for retention and 45 for startup.
+From these, a whole ``signoff run`` was estimated at about 470 CPU-minutes,
+or about an hour on eight cores.
+
+4. Continuous integration
+=========================
+
+The one CI run on a clean clone (``.ci/run`` with an empty HOME, eight
+cores, all with KLU) took 46 minutes from start to verdict, of which the spec
+check took 2,671 s. With eight runs at a time, a 64-word function run took 36
+minutes, a 16-word function run 10 to 11, a retention run 6 to 7 and a
+startup run 7 to 8. That is inside CI's 120 minutes but above the 30-minute
+aim, which needs fewer devices or iterations in the 64-word runs. The time
+limits in signoff/sram.toml are 90 minutes for the function bench, 40 for
+retention and 45 for startup.

@@ -5,8 +5,10 @@ words of 4 bits) that keeps its contents through power-down. It holds the
 sequencing and trim table of a power-management IC in the always-on domain,
 on one supply of 1.08 to 1.32 V over 0 to 70 C, with a 50 MHz clock, on
 sg13_lv devices only. In power-down the sources of the cell pull-downs sit on
-a virtual ground (VGND) that a diode-connected NMOS clamp holds off VSS, which
-cuts the array leakage while every cell keeps its data. A power-mode sequencer
+a virtual ground (VGND). With the sleep switch open, VGND rises until the
+array's leakage into it equals what the diode-connected NMOS clamp and the
+switch carry away, which cuts the array leakage while every cell keeps its
+data. A power-mode sequencer
 in SystemVerilog, synthesised to sg13g2 standard cells, drives sleep, clamp
 release, precharge and ready.
 
@@ -42,13 +44,14 @@ The table below gives the figures measured so far against the
 specification's limits. All come from the schematic (the leaf xschem
 netlists, the SPICE levels above them and the synthesised sequencer as kit
 cells, with estimated wire loads), at the corners of signoff/sram.limits.toml.
-Each was made by the `signoff sim` run named in the last column, on this
-revision's sources, and CI's `signoff run` repeats them all.
+Each was made by the run named in the last column, and CI's `signoff run`
+repeats them all.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | function_tt | 0 bits | 0 wrong bits, both patterns, all 64 words | tt | A |
 | function | 0 bits | 0 wrong bits, both patterns, 16 words | tt, ss_cold, sf_cold, ff_hot, fs_hot | B |
+| function_mismatch | 0 bits | 0 wrong bits in both samples, both patterns, 16 words (access 1.494 to 1.517 ns) | tt | G |
 | read_access | 5 ns | 2.370 ns | ss_cold | B |
 | read_access_stretch | 3 ns (stretch) | 2.370 ns, met | ss_cold | B |
 | active_current | 100 uA | 66.65 uA | tt | A |
@@ -70,6 +73,7 @@ The runs are:
 - D: `signoff sim signoff/sram.toml startup --samples 0`
 - E: `signoff sim signoff/sram.toml snm`
 - F: `scripts/hand_mpfp.py` on `benches/hold_margin.sp` (doc/mpfp_estimate.rst)
+- G: CI's `signoff run signoff/sram.toml`, which also repeated every figure of A to E unchanged
 
 The function figures at each corner are given in the following table.
 

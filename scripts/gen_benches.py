@@ -13,6 +13,7 @@ TMAX_NS = 5.0
 INPUT_PINS = ["ce", "we"] + [f"a{i}" for i in range(6)] + [f"din{i}" for i in range(s.BITS)]
 
 LEVELS = {0: "0", 1: "{vdd}", "P": "{vdd*pattern}", "NP": "{vdd*(1-pattern)}"}
+COMPLEMENT = {"P": "NP", "NP": "P"}
 
 
 # ------------------------------------------------------------------------------
@@ -110,7 +111,7 @@ def cell_ic(value_of):
     lines = []
     for row, column, node in cells():
         symbol = value_of(row, column)
-        other = {"P": "NP", "NP": "P"}[symbol]
+        other = COMPLEMENT[symbol]
         lines.append(f".ic v({node}.q)={LEVELS[symbol]} v({node}.qb)={LEVELS[other]}")
     return "\n".join(lines)
 
@@ -270,7 +271,7 @@ def retention_block(words):
         parts.append(driver(pin, pwl(initial, address[pin][1:])))
     first_word = ops[0][1]
     for bit, symbol in enumerate(word_symbols(first_word, invert=True)):
-        other = {"P": "NP", "NP": "P"}[symbol]
+        other = COMPLEMENT[symbol]
         node = f"xdut.xslice{bit}.xsa"
         parts.append(f".ic v({node}.q)={LEVELS[symbol]} v({node}.qn)={LEVELS[other]}")
         parts.append(f".nodeset v({node}.q)={LEVELS[symbol]} v({node}.qn)={LEVELS[other]}")
@@ -322,7 +323,8 @@ def startup_deck():
     origin = s.edge_ns(stop_edge) + s.CYCLE_NS + s.SETTLE_NS
     wake_last = s.FIRST_READ_EDGE + len(reads)
     # The clock starts a cycle after the ramp. With edges during the ramp the
-    # run stops with "timestep too small" at ss_cold, sf_cold and fs_hot.
+    # run stops with "timestep too small" at ss_cold, with trapezoidal
+    # integration as with gear.
     edges = [s.edge_ns(k) for k in range(stop_edge + 1)
              if s.edge_ns(k) > s.RAMP_NS + s.CYCLE_NS]
     edges += [s.edge_ns(k, origin) for k in range(wake_last + 1)]

@@ -75,7 +75,8 @@ The runs are:
 - F: `scripts/hand_mpfp.py` on `benches/hold_margin.sp` (doc/mpfp_estimate.rst)
 - G: CI's `signoff run signoff/sram.toml`, which also repeated every figure of A to E unchanged
 
-The function figures at each corner are given in the following table.
+The function figures at each corner, from the schematic (runs A and B), are
+given in the following table.
 
 | Corner | Access (ns) | Active current (uA) |
 |---|---|---|
@@ -86,8 +87,8 @@ The function figures at each corner are given in the following table.
 | ff_hot | 1.113 | 77.22 |
 | fs_hot | 1.934 | 59.68 |
 
-In power-down the array's virtual ground settles as given below (retention
-bench, both patterns alike). The currents are the power-down totals of macro
+In power-down the array's virtual ground settles as given below (run C,
+schematic, both patterns alike). The currents are the power-down totals of macro
 and sequencer.
 
 | Corner | VGND (mV) | Power-down current (nA) | Wake (ns) |
@@ -101,10 +102,9 @@ and sequencer.
 The startup bench reads back correctly at every corner. Twenty microseconds
 after power-down entry from VGND at VSS, VGND has reached 84.4 mV at tt,
 208.7 mV at ff_hot and 110.3 mV at fs_hot, but only 18.0 mV at sf_cold and
--19.5 mV at ss_cold (run D). At the cold corners the fall of RELEASE couples
-VGND below VSS through the sleep switch and the array's leakage (0.18 nA at
-ss_cold) recharges it slowly, so the clamp's settling there takes far longer
-than the bench's hold.
+-19.5 mV at ss_cold (run D, schematic). At ss_cold VGND is still below VSS
+at that point, and with 0.18 nA of array leakage it rises far more slowly
+than the bench's hold. Why it first goes below VSS has not been traced.
 
 Rows that are not met yet, and parts not built yet, are listed in
 signoff/pending, which CI prints. The CPU cost of the runs is in

@@ -134,3 +134,12 @@ The function and retention decks chose their access list with
 used ``{words}``.
 
 Fix: the decks set ``.param run_words = {words}`` and test that.
+
+10. The startup deck named a parameter it never set
+===================================================
+
+The first startup run stopped at once with "Undefined parameter [pattern]".
+The deck writes the checkerboard through the same data levels as the other
+benches, which use ``{pattern}``, but the startup row sets no pattern.
+
+Fix: the startup deck sets ``.param pattern = 0`` itself.

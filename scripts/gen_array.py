@@ -2,7 +2,7 @@
 # ==============================================================================
 # gen_array.py  Types out the column and macro netlists
 # ==============================================================================
-"""Write spice/sram_column.spice and spice/sram16x16.spice."""
+"""Write the column, critical column and macro netlists into spice/."""
 
 import pathlib
 import sys
@@ -63,6 +63,29 @@ def column():
     return "\n".join(out) + "\n"
 
 
+def critical_column():
+    ports = ["BL", "BLB", *word_lines(), "PRE_N", "SEL", "SEL_N", "DL", "DLB",
+             "SAE", "WEN", "DIN", "DOUT", "VDDARRAY", "VDD", "VGND", "VSS"]
+    out = [HEADER.format(name="sram_critical_column.spice",
+                         title="Drawn column with sense amplifier and driver")]
+    out.append("* The layout's reference for LVS, so it carries no estimated wire loads.")
+    out.append("")
+    out.append(wrap([".subckt", "sram_critical_column", *ports]))
+    out.append("")
+    out.append("* cells")
+    for r in range(ROWS):
+        out.append(f"xcell{r} BL BLB WL{r} VDDARRAY VGND VSS sram_bitcell")
+    out.append("")
+    out.append("* precharge, mux leg, sense amplifier and write driver")
+    out.append("xpre BL BLB PRE_N VDDARRAY sram_precharge")
+    out.append("xmux BL BLB DL DLB SEL SEL_N VDD VSS sram_colmux")
+    out.append("xsa DL DLB SAE DOUT VDD VSS sram_sense_amp")
+    out.append("xwd DIN WEN DL DLB VDD VSS sram_write_driver")
+    out.append("")
+    out.append(".ends sram_critical_column")
+    return "\n".join(out) + "\n"
+
+
 def macro():
     address = [f"A{i}" for i in range(6)]
     din = [f"DIN{i}" for i in range(SLICES)]
@@ -105,6 +128,7 @@ def macro():
 def main(argv):
     folder = pathlib.Path(argv[1] if len(argv) > 1 else "spice")
     (folder / "sram_column.spice").write_text(column())
+    (folder / "sram_critical_column.spice").write_text(critical_column())
     (folder / "sram16x16.spice").write_text(macro())
     return 0
 

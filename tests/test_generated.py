@@ -11,7 +11,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 GENERATED = [
-    ("scripts/gen_array.py", "spice", ["sram_column.spice", "sram16x16.spice"]),
+    ("scripts/gen_array.py", "spice", ["sram_column.spice", "sram_critical_column.spice",
+                                         "sram16x16.spice"]),
     ("scripts/gen_benches.py", "benches", ["function.sp", "retention.sp", "startup.sp"]),
 ]
 

@@ -9,7 +9,6 @@ T {cell ratio 2 (PD/PG) for read stability; PU at minimum so writes win} 0 -380 
 T {PD 0.30/0.13: twice the access width} 120 -120 0 0 0.2 0.2 {}
 T {PU 0.15/0.13: minimum, weakest against the write driver} 120 -300 0 0 0.2 0.2 {}
 T {PG 0.15/0.16: longer than minimum to keep read SNM} -460 -330 0 0 0.2 0.2 {}
-T {wire loads: storage node 0.15 fF} 120 60 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -500 0 0 {name=p1 lab=BL}
 C {iopin.sym} -600 -470 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -600 -440 0 0 {name=p3 lab=WL}
@@ -46,9 +45,3 @@ C {lab_pin.sym} 670 -270 0 0 {name=l21 lab=BLB}
 C {lab_pin.sym} 730 -270 0 0 {name=l22 lab=QB}
 C {lab_pin.sym} 700 -230 0 0 {name=l23 lab=WL}
 C {lab_pin.sym} 700 -270 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=CQ model=cparasitic C=0.15f spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l25 lab=Q}
-C {lab_pin.sym} 200 30 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=CQB model=cparasitic C=0.15f spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l27 lab=QB}
-C {lab_pin.sym} 300 30 0 0 {name=l28 lab=VSS}

@@ -7,7 +7,6 @@ E {}
 T {sram_colmux  One leg of the 4:1 column mux} 0 -420 0 0 0.4 0.4 {}
 T {MNBL/MNBLB 0.60/0.13: carry the write pull-down onto the bitline against the cell's pull-up} 0 -370 0 0 0.2 0.2 {}
 T {MPBL/MPBLB 0.60/0.13: pass the precharge level back to the data lines} 0 -340 0 0 0.2 0.2 {}
-T {wire loads: SEL and SEL_N across one column, 0.5 fF each} 0 -310 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=BL}
 C {iopin.sym} -400 -470 0 0 {name=p2 lab=BLB}
 C {iopin.sym} -400 -440 0 0 {name=p3 lab=DL}
@@ -36,9 +35,3 @@ C {lab_pin.sym} 320 -230 0 0 {name=l13 lab=BLB}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=SEL_N}
 C {lab_pin.sym} 320 -170 0 0 {name=l15 lab=DLB}
 C {lab_pin.sym} 320 -200 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=CSEL model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 600 -230 0 0 {name=l17 lab=SEL}
-C {lab_pin.sym} 600 -170 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 -200 0 0 {name=CSELN model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 700 -230 0 0 {name=l19 lab=SEL_N}
-C {lab_pin.sym} 700 -170 0 0 {name=l20 lab=VSS}

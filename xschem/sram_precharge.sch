@@ -7,7 +7,6 @@ E {}
 T {sram_precharge  Bitline precharge and equalise} 0 -420 0 0 0.4 0.4 {}
 T {MPBL/MPBLB 0.50/0.13: restore a written bitline and its data line (about 30 fF) well inside the 10 ns low phase} 0 -370 0 0 0.2 0.2 {}
 T {MPEQ 0.30/0.13: equalise only, so smaller} 0 -340 0 0 0.2 0.2 {}
-T {wire load: PRE_N gate line across one column pitch, 0.5 fF} 0 -310 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=BL}
 C {iopin.sym} -400 -470 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -400 -440 0 0 {name=p3 lab=PRE_N}
@@ -27,6 +26,3 @@ C {lab_pin.sym} 620 -230 0 0 {name=l9 lab=BL}
 C {lab_pin.sym} 580 -200 0 0 {name=l10 lab=PRE_N}
 C {lab_pin.sym} 620 -170 0 0 {name=l11 lab=BLB}
 C {lab_pin.sym} 620 -200 0 0 {name=l12 lab=VDDARRAY}
-C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=CPRE model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 800 -230 0 0 {name=l13 lab=PRE_N}
-C {lab_pin.sym} 800 -170 0 0 {name=l14 lab=VDDARRAY}

@@ -155,13 +155,3 @@ C {lab_pin.sym} 2120 -230 0 0 {name=l105 lab=DOUT}
 C {lab_pin.sym} 2080 -200 0 0 {name=l106 lab=QBUF}
 C {lab_pin.sym} 2120 -170 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 2120 -200 0 0 {name=l108 lab=VSS}
-T {wire loads} 900 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 80 0 0 {name=CSN model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 50 0 0 {name=l109 lab=SN}
-C {lab_pin.sym} 900 110 0 0 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 80 0 0 {name=CSP model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 50 0 0 {name=l111 lab=SP}
-C {lab_pin.sym} 1000 110 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 80 0 0 {name=CDOUT model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 50 0 0 {name=l113 lab=DOUT}
-C {lab_pin.sym} 1100 110 0 0 {name=l114 lab=VSS}

@@ -44,6 +44,3 @@ C {lab_pin.sym} 420 -130 0 0 {name=l21 lab=STACK_DLB}
 C {lab_pin.sym} 380 -100 0 0 {name=l22 lab=WEN}
 C {lab_pin.sym} 420 -70 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 -100 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=CDINN model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 600 -230 0 0 {name=l25 lab=DIN_N}
-C {lab_pin.sym} 600 -170 0 0 {name=l26 lab=VSS}

@@ -12,6 +12,7 @@ PYTHON   ?= python3
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+DRIVERS    := $(foreach cell,sram_ctrl sram_decoder sram_footer,$(BUILD)/drivers/$(cell).spice)
 
 .PHONY: all setup netlists typical clean
 all: netlists
@@ -30,12 +31,20 @@ setup:
 # Leaf netlists
 # ------------------------------------------------------------------------------
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(DRIVERS)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D)
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $<
 	@test -s $@
+
+# The column bench includes the blocks that drive it as plain subcircuits,
+# since they are its stimulus there and not part of the drawn column.
+$(BUILD)/drivers/%.spice: xschem/%.sch
+	@mkdir -p $(@D)
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
+	    -o $(abspath $(@D)) $<
+	@grep -q '^\.subckt $*' $@
 
 -include mk/*.mk
 

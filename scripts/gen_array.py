@@ -11,10 +11,12 @@ ROWS = 16
 SLICES = 4
 GROUPS = 4
 
-# estimated wire loads
-BITLINE_FF = 5.0    # 16 cell pitches of Metal2
-WORDLINE_FF = 8.0   # 16 cell widths plus the mux gap
-VGND_FF = 30.0      # mesh over the array to the footer
+# Wire outside the drawn leaves. The bitline, and the word line and VGND
+# within each cell, come with the leaves' extraction: the extracted critical
+# column gives BL 9.1 fF against 10.3 fF for sixteen extracted cells alone,
+# and 1.68 fF of word line a cell (0.34 fF/um of Metal3).
+WORDLINE_FF = 3.0   # about 10 um of Metal3 from the decoder to the first cell
+VGND_FF = 10.0      # strap joining the sixteen columns, 80 um at 0.12 fF/um
 
 HEADER = """\
 * ==============================================================================
@@ -54,10 +56,6 @@ def column():
     out.append("* precharge and mux leg")
     out.append("xpre BL BLB PRE_N VDDARRAY sram_precharge")
     out.append("xmux BL BLB DL DLB SEL SEL_N VDD VSS sram_colmux")
-    out.append("")
-    out.append("* bitline wire")
-    out.append(f"xcbl  BL  VSS cparasitic C={BITLINE_FF:g}f")
-    out.append(f"xcblb BLB VSS cparasitic C={BITLINE_FF:g}f")
     out.append("")
     out.append(".ends sram_column")
     return "\n".join(out) + "\n"

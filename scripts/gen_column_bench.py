@@ -21,7 +21,7 @@ EXTRA_LEGS_PER_GROUP = 3
 EXTRA_SLICES = 3
 
 # Word line and data line wire beyond the drawn column
-WL_WIRE_FF = 7.5    # 15 of the 16 cell widths of the macro's word line
+WL_WIRE_FF = 28.2   # 15 cells at 1.68 fF (extracted column) and 3 fF to the decoder
 DL_WIRE_FF = 3.0    # data lines across the three idle mux legs
 
 SAVED = ("v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(din0) v(dout) "
@@ -98,7 +98,12 @@ def column_deck():
     changes = input_changes()
     out = [g.banner("column.sp", "column bench of the drawn critical column").replace(
         "scripts/gen_benches.py", "scripts/gen_column_bench.py")]
-    out.append("""* supplies, one branch each
+    out.append("""* control, decoder and footer, as their schematics
+.include build/drivers/sram_ctrl.spice
+.include build/drivers/sram_decoder.spice
+.include build/drivers/sram_footer.spice
+
+* supplies, one branch each
 vvdda   vdda   0 {vdd}
 vvdd    vddp   0 {vdd}
 vvddh   vddh   0 {vdd}

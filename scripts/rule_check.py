@@ -2,13 +2,16 @@
 # ==============================================================================
 # rule_check.py  Own measurement of LU.b and the wide-metal spaces
 # ==============================================================================
-"""Usage: rule_check.py LAYOUT.gds [TOP_CELL]
+"""Usage: rule_check.py LAYOUT.gds [TOP_CELL | --netlist NETLIST]
 
-Prints lu_b_violations and wide_space_violations for the top cell of an IHP
-SG13G2 layout. Runs under KLayout's Python ($PYTHON_EXE)."""
+Prints lu_b_violations and wide_space_violations for one cell of an IHP
+SG13G2 layout: the one named, the first subcircuit of NETLIST (the cell's
+extraction, so that the figures are those of the circuit simulated), or the
+layout's only top cell. Runs under KLayout's Python ($PYTHON_EXE)."""
 
 import math
 import pathlib
+import re
 import sys
 
 import klayout.db as db
@@ -80,6 +83,16 @@ def read(path, top_name=None):
     return layout, top
 
 
+def netlist_cell(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such file")
+    found = re.search(r"(?im)^\.subckt\s+(\S+)", path.read_text(errors="replace"))
+    if not found:
+        raise RuleError(f"{path}: no subcircuit")
+    return found[1]
+
+
 def region(layout, top, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -147,7 +160,11 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        layout, top = read(argv[1], argv[2] if len(argv) > 2 else None)
+        if len(argv) > 3 and argv[2] == "--netlist":
+            name = netlist_cell(argv[3])
+        else:
+            name = argv[2] if len(argv) > 2 else None
+        layout, top = read(argv[1], name)
         figures = {"lu_b_violations": lu_b(layout, top),
                    "wide_space_violations": wide_space(layout, top)}
     except RuleError as error:

@@ -21,7 +21,9 @@ xcol3 BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
 xsa DL DLB SAE DOUT VDD VSS sram_sense_amp
 xwd DIN WEN DL DLB VDD VSS sram_write_driver
 
-* data line wire, four mux legs apart
+* Data lines joining the four mux legs (15 um of Metal2); the wire within
+* each leg, the sense amplifier and the write driver comes with their
+* extraction.
 xcdl  DL  VSS cparasitic C=3f
 xcdlb DLB VSS cparasitic C=3f
 

@@ -62,6 +62,29 @@ def test_unknown_top_cell_fails(cases):
     assert not figures
 
 
+def test_cell_named_by_netlist(cases, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt TOP A B\nR1 A B 1k\n.ends TOP\n")
+    code, figures, _ = run(cases / "m1_wide_close.gds", "--netlist", netlist)
+    assert code == 0
+    assert figures["wide_space_violations"] == 1
+
+
+@pytest.mark.parametrize("text", ["* extracted\n.subckt other A B\n.ends other\n", "* no circuit\n"])
+def test_netlist_of_another_cell_fails(cases, tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    code, figures, _ = run(cases / "clean.gds", "--netlist", netlist)
+    assert code != 0
+    assert not figures
+
+
+def test_missing_netlist_fails(cases, tmp_path):
+    code, figures, _ = run(cases / "clean.gds", "--netlist", tmp_path / "absent.spice")
+    assert code != 0
+    assert not figures
+
+
 def test_missing_file_fails(tmp_path):
     code, figures, _ = run(tmp_path / "absent.gds")
     assert code != 0

@@ -1,0 +1,1026 @@
+# ==============================================================================
+# sram_column.tcl  Critical column leaves and tiling in Magic
+# ==============================================================================
+
+if {[info exists env(LAYOUT_DIR)]} {
+    set out $env(LAYOUT_DIR)
+} else {
+    set out build/layout
+}
+file mkdir $out
+drc off
+
+# coordinates on the 5 nm grid, finer than lambda
+snap internal
+
+# ------------------------------------------------------------------------------
+# Drawing helpers (micrometres)
+# ------------------------------------------------------------------------------
+
+proc um {value} { format %.3fum $value }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Contacts are painted 0.16 um square and vias 0.20 um, because Magic trims a
+# 5 nm border from each via when it writes the cut.
+proc cut {layer x y} {
+    set half [expr {$layer in {via1 via2} ? 0.10 : 0.08}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# shape and its image through the cell centre
+proc twin {layer x1 y1 x2 y2} {
+    global cellW cellH
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {$cellW - $x2}] [expr {$cellH - $y2}] [expr {$cellW - $x1}] [expr {$cellH - $y1}]
+}
+
+proc twincut {layer x y} {
+    global cellW cellH
+    cut $layer $x $y
+    cut $layer [expr {$cellW - $x}] [expr {$cellH - $y}]
+}
+
+proc newcell {name} {
+    load $name
+    select top cell
+    erase
+}
+
+# ------------------------------------------------------------------------------
+# Bitcell
+# ------------------------------------------------------------------------------
+# Contacts on the top and bottom edges are centred on the edge, so a copy
+# mirrored about that edge lands on the same shapes.
+
+set cellW 5.00
+set cellH 1.20
+
+newcell sram_bitcell
+
+rect nwell 1.78 -0.46 3.22 1.66
+
+# pull-down and access strip
+twin ndiff 1.17 -0.15 1.47 0.71
+twin ndiff 1.17  0.71 1.32 1.05
+twin ndiff 1.17  1.05 1.47 1.35
+
+# pull-up strip
+twin pdiff 2.09 -0.15 2.39 0.15
+twin pdiff 2.09  0.15 2.24 0.44
+twin pdiff 2.09  0.44 2.39 0.74
+
+# substrate and well ties
+rect psd 0.34 -0.21 0.84 0.21
+rect nsd 2.60 -0.17 2.98 0.17
+
+# inverter gate with its pad beside the opposite storage node
+twin poly 0.99 0.24 3.32 0.37
+twin poly 3.02 0.24 3.32 0.65
+
+# word-line gate with its pad at the cell edge
+twin poly 0.04 0.80 1.50 0.96
+twin poly 0.04 0.45 0.34 0.96
+
+# contacts
+twincut ndc 1.32 0.00
+twincut ndc 1.32 0.56
+twincut ndc 1.32 1.20
+twincut pdc 2.24 0.00
+twincut pdc 2.24 0.59
+twincut pc  1.83 0.70
+twincut pc  0.19 0.60
+cut psc 0.69 0.00
+cut nsc 2.79 0.00
+
+# first metal
+twin m1 1.19 -0.15 1.88 0.15
+twin m1 1.19  0.48 2.37 0.67
+twin m1 1.75  0.64 1.91 0.83
+twin m1 1.16  1.04 1.48 1.36
+twin m1 2.11 -0.15 2.94 0.15
+twin m1 0.03  0.44 0.35 0.76
+rect m1 0.54 -0.16 0.84 0.16
+
+# bit lines and supplies
+twin m2 1.22 -0.15 1.42 1.35
+twin m2 1.63 -0.15 1.83 1.35
+twin m2 0.00  0.41 0.38 0.79
+rect m2 2.11 -0.15 2.89 1.35
+rect m2 0.59 -0.15 0.79 1.35
+
+# word line and ground straps
+rect m3 0.04 0.45 4.96 0.75
+twin m3 1.58 -0.15 3.42 0.15
+
+twincut via1 1.73 0.00
+twincut via1 1.32 1.20
+twincut via1 2.79 0.00
+twincut via1 0.19 0.60
+twincut via2 0.19 0.60
+twincut via2 1.73 0.00
+twincut via2 3.27 0.00
+cut via1 0.69 0.00
+
+pin BL       m2 1.22 0.40 1.42 0.80
+pin BLB      m2 3.58 0.40 3.78 0.80
+pin WL       m3 2.30 0.45 2.70 0.75
+pin VDDARRAY m2 2.11 0.40 2.89 0.80
+pin VGND     m3 2.30 -0.15 2.70 0.15
+pin VSS      m2 0.59 0.40 0.79 0.80
+pin Q        m1 1.50 0.48 1.70 0.64
+pin QB       m1 3.30 0.56 3.50 0.72
+
+gds write $out/sram_bitcell.gds
+
+# ------------------------------------------------------------------------------
+# Precharge
+# ------------------------------------------------------------------------------
+# Drawn upward from the edge it shares with the top bitcell. The well starts
+# 0.46 um up so that it clears the bitcell's N+ diffusion on that edge.
+
+newcell sram_precharge
+
+rect nwell 0.86 0.46 4.14 2.96
+
+# equaliser, then the two bit-line pull-ups sharing the supply contact
+rect pdiff 1.98 0.80 3.02 1.10
+rect pdiff 1.17 1.50 3.83 2.00
+rect nsd   2.28 2.33 2.72 2.67
+
+rect poly 2.435 0.62 2.565 1.37
+rect poly 1.845 1.24 1.975 2.18
+rect poly 3.025 1.24 3.155 2.18
+rect poly 0.35  1.24 3.155 1.37
+rect poly 0.35  1.155 0.65 1.455
+
+cut pdc 2.13 0.95
+cut pdc 2.87 0.95
+cut pdc 1.32 1.75
+cut pdc 2.50 1.75
+cut pdc 3.68 1.75
+cut nsc 2.50 2.50
+cut pc  0.50 1.305
+
+rect m1 1.17 0.80 2.26 1.10
+rect m1 2.74 0.80 3.83 1.10
+rect m1 1.16 1.59 1.48 1.91
+rect m1 2.34 1.59 2.66 1.91
+rect m1 3.52 1.59 3.84 1.91
+rect m1 2.34 2.34 2.66 2.66
+
+rect m2 1.22 -0.15 1.42 1.90
+rect m2 3.58 -0.15 3.78 1.90
+rect m2 2.11 -0.15 2.89 2.60
+
+foreach {x y} {1.32 0.95  3.68 0.95  1.32 1.75  2.50 1.75  3.68 1.75  2.50 2.50} {
+    cut via1 $x $y
+}
+
+pin PRE_N    m1 0.34 1.145 0.66 1.465
+pin BL       m2 1.22 0.20 1.42 0.60
+pin BLB      m2 3.58 0.20 3.78 0.60
+pin VDDARRAY m2 2.11 0.20 2.89 0.60
+
+gds write $out/sram_precharge.gds
+
+# ------------------------------------------------------------------------------
+# Column mux leg
+# ------------------------------------------------------------------------------
+# Drawn downward from the edge it shares with the bottom bitcell. The
+# periphery well (VDD) keeps 1.85 um from the array well (NW.b1 is 1.8 um).
+
+newcell sram_colmux
+
+rect nwell 0.86 -4.36 4.14 -2.31
+
+# NMOS pair on SEL, PMOS pair on SEL_N, same columns of contacts
+foreach {bottom top diff} {-1.37 -0.77 ndiff  -3.22 -2.62 pdiff} {
+    rect $diff 1.17 $bottom 2.35 $top
+    rect $diff 2.65 $bottom 3.83 $top
+}
+rect psd 0.34 -1.28 0.84 -0.86
+rect nsd 2.28 -4.12 2.72 -3.78
+
+foreach {top bar} {-0.59 -1.62  -2.44 -3.47} {
+    rect poly 1.655 $bar 1.785 $top
+    rect poly 3.215 $bar 3.345 $top
+    rect poly 1.655 $bar 4.35 [expr {$bar + 0.13}]
+    rect poly 4.05 [expr {$bar - 0.085}] 4.35 [expr {$bar + 0.215}]
+}
+
+foreach {y type} {-1.07 ndc  -2.92 pdc} {
+    foreach x {1.32 2.20 2.80 3.68} {
+        cut $type $x $y
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }
+}
+cut psc 0.69 -1.07
+cut nsc 2.50 -3.95
+cut pc  4.20 -1.555
+cut pc  4.20 -3.405
+rect m1 0.53 -1.23 0.85 -0.91
+
+rect m2 1.22 -3.07 1.42 0.15
+rect m2 3.58 -3.07 3.78 0.15
+rect m2 0.59 -4.36 0.79 0.15
+
+# data lines jog to the sense amplifier's columns below
+rect m2 2.10 -3.89 2.30 -0.92
+rect m2 2.10 -3.89 3.15 -3.69
+rect m2 2.85 -4.36 3.15 -3.69
+rect m2 2.70 -3.48 2.90 -0.92
+rect m2 2.70 -3.48 4.83 -3.28
+rect m2 4.53 -4.36 4.83 -3.28
+
+foreach y {-1.07 -2.92} {
+    foreach x {1.32 2.20 2.80 3.68} {
+        cut via1 $x $y
+    }
+}
+cut via1 0.69 -1.07
+
+pin SEL   m1 4.04 -1.715 4.36 -1.395
+pin SEL_N m1 4.04 -3.565 4.36 -3.245
+pin VDD   m1 0.00 -4.10 5.00 -3.80
+pin BL    m2 1.22 -0.50 1.42 -0.20
+pin BLB   m2 3.58 -0.50 3.78 -0.20
+pin DL    m2 2.85 -4.36 3.15 -4.10
+pin DLB   m2 4.53 -4.36 4.83 -4.10
+pin VSS   m2 0.59 -0.50 0.79 -0.20
+
+gds write $out/sram_colmux.gds
+
+# ------------------------------------------------------------------------------
+# Sense amplifier and write driver
+# ------------------------------------------------------------------------------
+
+# Both cells are 10.00 um wide with the origin at the lower-left corner.
+# sense_write_draw_sense_amp and sense_write_draw_write_driver each load
+# their cell (sram_sense_amp, sram_write_driver) and draw it. They write no
+# file. Units are um.
+#
+#   cell               width   height
+#   sram_sense_amp     10.00   13.10
+#   sram_write_driver  10.00    4.78
+#
+#   cell          pin    layer    x              y
+#   both          DL     Metal2   7.85 - 8.15    full height
+#   both          DLB    Metal2   9.53 - 9.83    full height
+#   sense amp     VSS    Metal1   full width     0 - 0.46
+#   sense amp     VDD    Metal1   full width     12.64 - 13.10
+#   sense amp     SAE    Metal2   0 - 7.175      0.675 - 0.905
+#   sense amp     DOUT   Metal2   0 - 0.605      11.235 - 11.465
+#   write driver  VDD    Metal1   full width     0 - 0.52
+#   write driver  VSS    Metal1   full width     4.32 - 4.78
+#   write driver  DIN    Metal2   0 - 7.505      1.705 - 1.935
+#   write driver  WEN    Metal2   0 - 7.505      2.665 - 2.895
+#
+# The write driver is placed directly below the sense amplifier, so DL and
+# DLB join by abutment and the two VSS rails and their substrate ties
+# (x 0.30 - 9.70, 0.34 high, touching the shared edge) merge. The sense
+# amplifier also has inner Metal1 rails (VDD at y 6.50 - 7.00, VSS at
+# 11.90 - 12.40) strapped to its edge rails on Metal2 at x 8.40 - 8.70 (VSS)
+# and 9.00 - 9.30 (VDD), between DL and DLB. Its top rail has no well under
+# it. The write driver's N-well reaches its bottom edge under the VDD rail.
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+
+proc sense_write_rect {layer x1 y1 x2 y2} {
+    set left   [expr {min($x1, $x2)}]
+    set right  [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top    [expr {max($y1, $y2)}]
+    box values [format %.3fum $left] [format %.3fum $bottom] \
+               [format %.3fum $right] [format %.3fum $top]
+    paint $layer
+}
+
+# Horizontal wire that overhangs its end points enough to cover the
+# vertical wires it meets
+proc sense_write_hwire {layer y x1 x2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    set over [expr {$layer eq "metal1" ? 0.08 : 0.105}]
+    set left  [expr {min($x1, $x2) - $over}]
+    set right [expr {max($x1, $x2) + $over}]
+    sense_write_rect $layer $left [expr {$y - $half}] $right [expr {$y + $half}]
+}
+
+proc sense_write_vwire {layer x y1 y2 {width 0.16}} {
+    set half [expr {$width / 2.0}]
+    sense_write_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc sense_write_pad {layer x y size} {
+    set half [expr {$size / 2.0}]
+    sense_write_rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+                            [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via1 with Metal1 and Metal2 landing pads
+proc sense_write_via {x y {pad 0.26}} {
+    set half [expr {$pad / 2.0}]
+    sense_write_rect metal1 [expr {$x - 0.155}] [expr {$y - $half}] \
+                            [expr {$x + 0.155}] [expr {$y + $half}]
+    sense_write_rect metal2 [expr {$x - 0.105}] [expr {$y - 0.155}] \
+                            [expr {$x + 0.105}] [expr {$y + 0.155}]
+    sense_write_pad via1   $x $y 0.20
+}
+
+# Poly contact on a 0.30 um poly pad
+proc sense_write_polycontact {x y} {
+    sense_write_pad poly    $x $y 0.30
+    sense_write_rect metal1 [expr {$x - 0.15}] [expr {$y - 0.13}] \
+                            [expr {$x + 0.15}] [expr {$y + 0.13}]
+    sense_write_pad pc      $x $y 0.16
+}
+
+# Labels of inner nodes (port 0) name the net for probes and presets only
+proc sense_write_label {name layer x1 y1 x2 y2 {port 1}} {
+    box values [format %.3fum $x1] [format %.3fum $y1] \
+               [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    if {$port} {
+        port make
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Transistor strips
+# ------------------------------------------------------------------------------
+# One diffusion strip read left to right from a list of items:
+#   c        contact column
+#   b        diffusion break between two contact columns
+#   s        uncontacted diffusion between two gates of a stack
+#   d        uncontacted diffusion as wide as a contact column
+#   {g L W}  gate of length L over diffusion of width W
+# The strip is aligned on its bottom edge (anchor bottom) or its top edge
+# (anchor top) at y. Contacts sit gap from the gates. A contact next to a
+# narrower gate is taller than that gate, and such a strip needs a gap of
+# 0.14 to keep its diffusion 0.07 from the poly (Gat.d). The result lists
+# one {kind x low high} per contact column, d item or gate.
+
+proc sense_write_span {anchor y width} {
+    if {$anchor eq "bottom"} {
+        return [list $y [expr {$y + $width}]]
+    }
+    return [list [expr {$y - $width}] $y]
+}
+
+proc sense_write_strip {type x0 y anchor items {gap 0.11}} {
+    if {$type eq "n"} {
+        set diffusion ndiff
+        set contact   ndc
+        set gate      nfet
+    } else {
+        set diffusion pdiff
+        set contact   pdc
+        set gate      pfet
+    }
+
+    set count [llength $items]
+    set result {}
+    set x $x0
+    for {set index 0} {$index < $count} {incr index} {
+        set item [lindex $items $index]
+        set kind [lindex $item 0]
+        set before [lindex $items [expr {$index - 1}]]
+        set after  [lindex $items [expr {$index + 1}]]
+        if {$index == 0} {
+            set before {}
+        }
+
+        switch -- $kind {
+            c - b {
+                if {$kind eq "c"} {
+                    set columns [list [list $before $after]]
+                } else {
+                    set columns [list [list $before {}] [list {} $after]]
+                }
+                set first 1
+                foreach sides $columns {
+                    lassign $sides left right
+                    if {!$first} {
+                        set x [expr {$x + 0.21}]
+                    }
+                    set first 0
+                    set height 0.30
+                    foreach side [list $left $right] {
+                        if {[lindex $side 0] eq "g"} {
+                            set height [expr {max($height, [lindex $side 2])}]
+                        }
+                    }
+                    set lead [expr {[lindex $left 0] eq "g" ? $gap : 0.07}]
+                    set tail [expr {[lindex $right 0] eq "g" ? $gap : 0.07}]
+                    set centre [expr {$x + $lead + 0.08}]
+                    lassign [sense_write_span $anchor $y $height] low high
+                    sense_write_rect $diffusion [expr {$centre - 0.15}] $low \
+                        [expr {$centre + 0.15}] $high
+                    if {[lindex $left 0] eq "g"} {
+                        lassign [sense_write_span $anchor $y [lindex $left 2]] link_low link_high
+                        sense_write_rect $diffusion $x $link_low [expr {$centre - 0.15}] $link_high
+                    }
+                    set x [expr {$centre + 0.08 + $tail}]
+                    if {[lindex $right 0] eq "g"} {
+                        lassign [sense_write_span $anchor $y [lindex $right 2]] link_low link_high
+                        sense_write_rect $diffusion [expr {$centre + 0.15}] $link_low $x $link_high
+                    }
+                    sense_write_rect $contact [expr {$centre - 0.08}] \
+                        [expr {$low + 0.07}] [expr {$centre + 0.08}] \
+                        [expr {$high - 0.07}]
+                    sense_write_rect metal1 [expr {$centre - 0.08}] \
+                        [expr {$low + 0.02}] [expr {$centre + 0.08}] \
+                        [expr {$high - 0.02}]
+                    lappend result [list c $centre $low $high]
+                }
+            }
+            s - d {
+                set span [expr {$kind eq "s" ? 0.20 : 0.16 + 2 * $gap}]
+                set width [expr {min([lindex $before 2], [lindex $after 2])}]
+                lassign [sense_write_span $anchor $y $width] low high
+                sense_write_rect $diffusion $x $low [expr {$x + $span}] $high
+                if {$kind eq "d"} {
+                    lappend result [list d [expr {$x + $span / 2.0}] $low $high]
+                }
+                set x [expr {$x + $span}]
+            }
+            g {
+                lassign $item kind length width
+                lassign [sense_write_span $anchor $y $width] low high
+                set right [expr {$x + $length}]
+                sense_write_rect $gate $x $low $right $high
+                sense_write_rect poly $x [expr {$low - 0.18}] $right $low
+                sense_write_rect poly $x $high $right [expr {$high + 0.18}]
+                lappend result [list g [expr {($x + $right) / 2.0}] $low $high $length]
+                set x $right
+            }
+        }
+    }
+    return $result
+}
+
+# Extend a gate's poly to y (rectangle as wide as the gate)
+proc sense_write_gate_to {entry y} {
+    lassign $entry kind x low high length
+    set half [expr {$length / 2.0}]
+    if {$y < $low} {
+        sense_write_rect poly [expr {$x - $half}] $y [expr {$x + $half}] $low
+    } else {
+        sense_write_rect poly [expr {$x - $half}] $high [expr {$x + $half}] $y
+    }
+}
+
+# Metal1 from a contact column to y
+proc sense_write_contact_to {entry y {width 0.16}} {
+    lassign $entry kind x low high
+    set middle [expr {($low + $high) / 2.0}]
+    set end [expr {$y > $middle ? $y + 0.13 : $y - 0.13}]
+    sense_write_vwire metal1 $x $middle $end $width
+}
+
+proc sense_write_x {entries index} {
+    return [lindex $entries $index 1]
+}
+
+# ------------------------------------------------------------------------------
+# Shared geometry
+# ------------------------------------------------------------------------------
+
+proc sense_write_value {name} {
+    return [dict get {
+        width          10.00
+        dl              8.00
+        dlb             9.68
+        pin_x           7.40
+        sense_height   13.10
+        driver_height   4.78
+    } $name]
+}
+
+# Full-width rail with its tie; edge is bottom or top. The substrate tie
+# touches the edge so that it merges with the tie of the cell abutted there,
+# and its contacts stay 0.10 from the edge to keep the two contact rows
+# 0.20 apart (Cnt.b).
+proc sense_write_rail {net edge y_edge} {
+    set width [sense_write_value width]
+    if {$net eq "VSS"} {
+        set rail      0.46
+        set tie_low   0.0
+        set tie_high  0.34
+        set cut_low   0.10
+        set diffusion psd
+        set contact   psc
+    } else {
+        set rail      0.52
+        set tie_low   0.24
+        set tie_high  0.54
+        set cut_low   0.31
+        set diffusion nsd
+        set contact   nsc
+    }
+    set sign [expr {$edge eq "bottom" ? 1 : -1}]
+    set rail_end [expr {$y_edge + $sign * $rail}]
+    sense_write_rect metal1 0 $y_edge $width $rail_end
+    sense_write_rect $diffusion 0.30 [expr {$y_edge + $sign * $tie_low}] \
+        [expr {$width - 0.30}] [expr {$y_edge + $sign * $tie_high}]
+    sense_write_rect $contact 0.37 [expr {$y_edge + $sign * $cut_low}] \
+        [expr {$width - 0.37}] [expr {$y_edge + $sign * ($cut_low + 0.16)}]
+    sense_write_label $net metal1 0 [expr {min($y_edge, $rail_end)}] \
+        $width [expr {max($y_edge, $rail_end)}]
+}
+
+proc sense_write_data_lines {height} {
+    sense_write_vwire metal2 [sense_write_value dl]  0 $height 0.30
+    sense_write_vwire metal2 [sense_write_value dlb] 0 $height 0.30
+    sense_write_label DL  metal2 [expr {[sense_write_value dl] - 0.15}] 0 \
+        [expr {[sense_write_value dl] + 0.15}] $height
+    sense_write_label DLB metal2 [expr {[sense_write_value dlb] - 0.15}] 0 \
+        [expr {[sense_write_value dlb] + 0.15}] $height
+}
+
+# Metal2 pin from the left edge to a via at x
+proc sense_write_side_pin {name y} {
+    sense_write_via [sense_write_value pin_x] $y
+    sense_write_rect metal2 0 [expr {$y - 0.115}] \
+        [expr {[sense_write_value pin_x] + 0.105}] [expr {$y + 0.115}]
+    sense_write_label $name metal2 0 [expr {$y - 0.115}] \
+        [sense_write_value pin_x] [expr {$y + 0.115}]
+}
+
+# ------------------------------------------------------------------------------
+# Write driver
+# ------------------------------------------------------------------------------
+
+proc sense_write_draw_write_driver {} {
+    set height  [sense_write_value driver_height]
+    set din_y   1.82
+    set din_n_y 2.30
+    set wen_y   2.78
+    set stack_y 3.10
+    load sram_write_driver -silent
+
+    # rails and well
+    sense_write_rail VDD bottom 0
+    sense_write_rail VSS top $height
+    sense_write_rect nwell 0 0 [sense_write_value width] 1.79
+
+    # input inverter
+    set pmos [sense_write_strip p 0.45 0.88 bottom {c {g 0.13 0.60} c}]
+    set nmos [sense_write_strip n 0.45 2.16 bottom {c {g 0.13 0.30} c}]
+    sense_write_gate_to [lindex $pmos 1] 2.16
+    sense_write_contact_to [lindex $pmos 0] 0.2
+    sense_write_contact_to [lindex $nmos 0] [expr {$height - 0.2}]
+    set inverter_out [sense_write_x $nmos 2]
+    sense_write_vwire metal1 $inverter_out 0.90 2.44
+
+    # DIN contact left of the gate, in the gap between the devices
+    set gate_x [sense_write_x $nmos 1]
+    sense_write_rect poly 0.45 [expr {$din_y - 0.15}] $gate_x [expr {$din_y + 0.15}]
+    sense_write_polycontact 0.60 $din_y
+    sense_write_via 0.60 $din_y
+    sense_write_pad metal1 0.60 $din_y 0.31
+
+    # pull-down stacks, DL at the left end and DLB at the right
+    set start [expr {[sense_write_value dl] - 0.15}]
+    set stack [sense_write_strip n $start $stack_y bottom \
+        {c {g 0.13 1.0} s {g 0.13 1.0} c {g 0.13 1.0} s {g 0.13 1.0} c}]
+    lassign $stack dl_contact gate_din_n gate_wen_left vss_contact \
+        gate_wen_right gate_din dlb_contact
+    sense_write_contact_to $vss_contact [expr {$height - 0.2}]
+    foreach entry [list $dl_contact $dlb_contact] {
+        sense_write_via [lindex $entry 1] [expr {$stack_y + 0.5}]
+    }
+
+    # WEN joins both enable gates below the strip
+    set bar_low [expr {$wen_y - 0.15}]
+    sense_write_gate_to $gate_wen_left $bar_low
+    sense_write_gate_to $gate_wen_right $bar_low
+    sense_write_rect poly [expr {[lindex $gate_wen_left 1] - 0.065}] $bar_low \
+        [expr {[lindex $gate_wen_right 1] + 0.065}] [expr {$wen_y + 0.15}]
+    sense_write_polycontact [lindex $vss_contact 1] $wen_y
+    sense_write_hwire metal1 $wen_y [sense_write_value pin_x] [lindex $vss_contact 1]
+    sense_write_side_pin WEN $wen_y
+
+    # DIN_N from the inverter to the DL stack
+    sense_write_gate_to $gate_din_n $din_n_y
+    sense_write_polycontact [lindex $gate_din_n 1] $din_n_y
+    sense_write_hwire metal1 $din_n_y $inverter_out [lindex $gate_din_n 1]
+
+    # DIN to the inverter and the DLB stack
+    sense_write_gate_to $gate_din $din_y
+    sense_write_polycontact [lindex $gate_din 1] $din_y
+    sense_write_hwire metal1 $din_y [sense_write_value pin_x] [lindex $gate_din 1]
+    sense_write_side_pin DIN $din_y
+
+    sense_write_data_lines $height
+    select top cell
+}
+
+# ------------------------------------------------------------------------------
+# Sense amplifier
+# ------------------------------------------------------------------------------
+
+# Vertical poly dummy of length L between y1 and y2, centred on x
+proc sense_write_dummy {x length y1 y2} {
+    set half [expr {$length / 2.0}]
+    sense_write_rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Metal2 strap between two vias on one column. Its Metal1 pads are 0.30
+# high to meet the minimum area (M1.d) on a short contact.
+proc sense_write_strap {x y1 y2} {
+    sense_write_via $x $y1 0.30
+    sense_write_via $x $y2 0.30
+    sense_write_vwire metal2 $x $y1 $y2 0.21
+}
+
+proc sense_write_middle {entry} {
+    return [expr {([lindex $entry 2] + [lindex $entry 3]) / 2.0}]
+}
+
+proc sense_write_draw_sense_amp {} {
+    set height [sense_write_value sense_height]
+    set width  [sense_write_value width]
+    load sram_sense_amp -silent
+
+    # row heights, bottom to top
+    set sae_y       0.79
+    set tail_y      1.12
+    set tail_net_y  1.43
+    set dl_y        1.95
+    set dlb_y       2.43
+    set input_y     2.78
+    set x_y         3.61
+    set x2_y        4.13
+    set cross_n_y   4.49
+    set sn_y        5.14
+    set sp_y        5.62
+    set cross_p_y   5.97
+    set rail_y      6.75
+    set sp_jog_y    6.60
+    set sn_jog_y    7.12
+    set out_p_y     7.60
+    set out_n_y     11.65
+    set vss_top_y   12.15
+
+    # rails, ties and well
+    sense_write_rail VSS bottom 0
+    sense_write_rect metal1 0 [expr {$rail_y - 0.25}] $width [expr {$rail_y + 0.25}]
+    sense_write_rect nsd 0.30 [expr {$rail_y - 0.15}] [expr {$width - 0.30}] [expr {$rail_y + 0.15}]
+    sense_write_rect nsc 0.37 [expr {$rail_y - 0.08}] [expr {$width - 0.37}] [expr {$rail_y + 0.08}]
+    sense_write_rect nwell 0 [expr {$cross_n_y + 0.61}] $width [expr {$out_p_y + 1.51}]
+    sense_write_rect metal1 0 [expr {$vss_top_y - 0.25}] $width [expr {$vss_top_y + 0.25}]
+    sense_write_rect psd 0.30 [expr {$vss_top_y - 0.15}] [expr {$width - 0.30}] [expr {$vss_top_y + 0.15}]
+    sense_write_rect psc 0.37 [expr {$vss_top_y - 0.08}] [expr {$width - 0.37}] [expr {$vss_top_y + 0.08}]
+    sense_write_rect metal1 0 [expr {$height - 0.46}] $width $height
+    sense_write_label VDD metal1 0 [expr {$height - 0.46}] $width $height
+
+    # inner rails strapped on Metal2 between DL and DLB
+    sense_write_vwire metal2 8.55 0.10 [expr {$vss_top_y + 0.10}] 0.30
+    sense_write_via 8.55 0.23
+    sense_write_via 8.55 $vss_top_y
+    sense_write_vwire metal2 9.15 [expr {$rail_y - 0.10}] [expr {$height - 0.10}] 0.30
+    sense_write_via 9.15 $rail_y
+    sense_write_via 9.15 [expr {$height - 0.23}]
+
+    # tail, two fingers
+    set tail [sense_write_strip n 3.38 $tail_y bottom \
+        {c {g 0.13 0.5} c {g 0.13 0.5} c}]
+    lassign $tail tail_vss_left tail_gate_left tail_net tail_gate_right tail_vss_right
+    sense_write_contact_to $tail_vss_left 0.2
+    sense_write_contact_to $tail_vss_right 0.2
+    set centre [lindex $tail_net 1]
+    sense_write_gate_to $tail_gate_left [expr {$sae_y - 0.15}]
+    sense_write_gate_to $tail_gate_right [expr {$sae_y - 0.15}]
+    sense_write_rect poly [expr {[lindex $tail_gate_left 1] - 0.065}] [expr {$sae_y - 0.15}] \
+        [expr {[lindex $tail_gate_right 1] + 0.065}] [expr {$sae_y + 0.15}]
+    sense_write_polycontact $centre $sae_y
+    sense_write_via $centre $sae_y
+    sense_write_rect metal1 [expr {$centre - 0.18}] [expr {$sae_y - 0.13}] \
+                            [expr {$centre + 0.18}] [expr {$sae_y + 0.13}]
+    sense_write_via $centre $tail_net_y
+
+    # input pair, ABBA over two strips with dummies
+    set input_items {c {g 0.26 0.5} c {g 0.26 0.5} c}
+    set left  [sense_write_strip n 2.16 $input_y bottom $input_items]
+    set right [sense_write_strip n 4.34 $input_y bottom $input_items]
+    set input_top [expr {$input_y + 0.5}]
+    foreach x {1.96 4.04 6.12} {
+        sense_write_dummy $x 0.26 [expr {$input_y - 0.18}] [expr {$input_top + 0.18}]
+    }
+
+    # TAIL to both strips
+    set tail_left  [lindex $left 2 1]
+    set tail_right [lindex $right 2 1]
+    sense_write_hwire metal2 $tail_net_y $tail_left $tail_right 0.23
+    foreach x [list $tail_left $tail_right] {
+        sense_write_via $x [expr {$input_y + 0.25}] 0.30
+        sense_write_vwire metal2 $x $tail_net_y [expr {$input_y + 0.25}] 0.21
+    }
+
+    # DL on the outer gates, DLB on the inner gates
+    set dl_gates  [list [lindex $left 1] [lindex $right 3]]
+    set dlb_gates [list [lindex $left 3] [lindex $right 1]]
+    foreach gate $dl_gates {
+        sense_write_gate_to $gate $dl_y
+        sense_write_polycontact [lindex $gate 1] $dl_y
+    }
+    foreach gate $dlb_gates {
+        sense_write_gate_to $gate $dlb_y
+        sense_write_polycontact [lindex $gate 1] $dlb_y
+    }
+    sense_write_hwire metal1 $dl_y [lindex $left 1 1] [sense_write_value dl]
+    sense_write_via [sense_write_value dl] $dl_y
+    sense_write_hwire metal1 $dlb_y [lindex $left 3 1] [sense_write_value dlb]
+    sense_write_via [sense_write_value dlb] $dlb_y
+
+    # cross-coupled pairs, ABBA, one finger per strip, gates shared N and P
+    set starts {1.97 3.08 4.19 5.30}
+    set cross_items {c {g 0.13 0.30} c}
+    set cross_n {}
+    set cross_p {}
+    foreach start $starts {
+        lappend cross_n [sense_write_strip n $start $cross_n_y bottom $cross_items]
+        lappend cross_p [sense_write_strip p $start $cross_p_y bottom $cross_items]
+    }
+    set cross_top [expr {$cross_p_y + 0.30}]
+    foreach strip $cross_n {
+        sense_write_gate_to [lindex $strip 1] $cross_p_y
+    }
+    foreach x {1.82 6.26} {
+        sense_write_dummy $x 0.13 [expr {$cross_n_y - 0.18}] [expr {$cross_top + 0.18}]
+    }
+
+    # reset devices at both ends of the PMOS row
+    set reset_left  [sense_write_strip p 0.35 $cross_p_y bottom \
+        {c {g 0.13 0.30} c {g 0.13 0.30} c}]
+    set reset_right [sense_write_strip p 6.41 $cross_p_y bottom \
+        {c {g 0.13 0.30} c {g 0.13 0.30} c}]
+    foreach strip [list $reset_left $reset_right] {
+        set bar_left  [expr {[lindex $strip 1 1] - 0.065}]
+        set bar_right [expr {[lindex $strip 3 1] + 0.065}]
+        sense_write_gate_to [lindex $strip 1] [expr {$sn_y - 0.15}]
+        sense_write_gate_to [lindex $strip 3] [expr {$sn_y - 0.15}]
+        sense_write_rect poly $bar_left [expr {$sn_y - 0.15}] $bar_right [expr {$sn_y + 0.15}]
+        set x [lindex $strip 2 1]
+        sense_write_polycontact $x $sn_y
+        sense_write_via $x $sn_y
+        sense_write_pad metal1 $x $sn_y 0.31
+        sense_write_vwire metal2 $x $sae_y $sn_y 0.21
+        sense_write_contact_to [lindex $strip 2] $rail_y
+    }
+    sense_write_rect metal2 0 [expr {$sae_y - 0.115}] \
+        [expr {[lindex $reset_right 2 1] + 0.105}] [expr {$sae_y + 0.115}]
+    sense_write_label SAE metal2 0 [expr {$sae_y - 0.115}] 0.60 [expr {$sae_y + 0.115}]
+
+    # PMOS sources to the inner VDD rail
+    foreach index {0 3} contact {0 2} {
+        sense_write_contact_to [lindex $cross_p $index $contact] $rail_y
+    }
+    foreach index {1 2} contact {2 0} {
+        sense_write_contact_to [lindex $cross_p $index $contact] $rail_y
+    }
+
+    # X1 and X2
+    set x1_left  [lindex $cross_n 0 0]
+    set x2_left  [lindex $cross_n 1 2]
+    set x2_right [lindex $cross_n 2 0]
+    set x1_right [lindex $cross_n 3 2]
+    foreach entry [list $x1_left $x2_left $x2_right $x1_right \
+                       [lindex $left 0] [lindex $left 4] \
+                       [lindex $right 0] [lindex $right 4]] {
+        sense_write_contact_to $entry $x_y
+    }
+    sense_write_contact_to [lindex $reset_left 0] $x_y
+    sense_write_hwire metal1 $x_y [lindex $reset_left 0 1] [lindex $left 0 1]
+    sense_write_hwire metal1 $x_y [lindex $left 4 1] [lindex $right 0 1]
+    sense_write_hwire metal1 $x_y [lindex $right 4 1] [lindex $x1_right 1]
+    sense_write_via 1.70 $x_y
+    sense_write_via [lindex $x1_right 1] $x_y
+    sense_write_hwire metal2 $x_y 1.70 [lindex $x1_right 1] 0.23
+    set x2_reset [lindex $reset_right 0 1]
+    sense_write_via [lindex $x2_right 1] $x2_y
+    sense_write_hwire metal2 $x2_y [lindex $x2_right 1] $x2_reset 0.23
+    sense_write_strap $x2_reset $x2_y [sense_write_middle [lindex $reset_right 0]]
+
+    # SN and SP drains, N to P on Metal2
+    set sn_n [list [lindex $cross_n 0 2] [lindex $cross_n 3 0]]
+    set sp_n [list [lindex $cross_n 1 0] [lindex $cross_n 2 2]]
+    set sn_p [list [lindex $cross_p 0 2] [lindex $cross_p 3 0]]
+    set sp_p [list [lindex $cross_p 1 0] [lindex $cross_p 2 2]]
+    foreach bottom [concat $sn_n $sp_n] top [concat $sn_p $sp_p] {
+        sense_write_strap [lindex $bottom 1] [sense_write_middle $bottom] \
+            [sense_write_middle $top]
+    }
+    foreach entry $sn_n {
+        sense_write_via [lindex $entry 1] $sn_y
+    }
+    foreach entry $sp_n {
+        sense_write_via [lindex $entry 1] $sp_y
+    }
+
+    # cross gates: A takes SP, B takes SN
+    foreach index {0 3} {
+        sense_write_polycontact [lindex $cross_n $index 1 1] $sp_y
+    }
+    foreach index {1 2} {
+        sense_write_polycontact [lindex $cross_n $index 1 1] $sn_y
+    }
+    set reset_sn [lindex $reset_left 4]
+    set reset_sp [lindex $reset_right 4]
+    sense_write_contact_to $reset_sn $sn_y
+    sense_write_contact_to $reset_sp $sp_y
+    sense_write_hwire metal1 $sn_y [lindex $reset_sn 1] [lindex $cross_n 3 0 1]
+    sense_write_hwire metal1 $sp_y [lindex $cross_n 0 1 1] [lindex $reset_sp 1]
+    sense_write_label SN metal2 [expr {[lindex $sn_n 0 1] - 0.1}] [expr {$sn_y + 0.2}] \
+        [expr {[lindex $sn_n 0 1] + 0.1}] [expr {$sp_y - 0.2}] 0
+    sense_write_label SP metal2 [expr {[lindex $sp_n 0 1] - 0.1}] [expr {$sn_y + 0.2}] \
+        [expr {[lindex $sp_n 0 1] + 0.1}] [expr {$sp_y - 0.2}] 0
+
+    # output stage: SN and SP inverters, NOR latch, buffer
+    set p_items {c {g 0.13 1.2} b {g 0.13 0.6} c {g 0.13 0.6} d {g 0.13 0.6} b
+                 {g 0.13 0.6} d {g 0.13 0.6} b {g 0.13 0.6} c {g 0.13 0.6} c}
+    set n_items {c {g 0.13 0.6} b {g 0.13 0.3} c {g 0.13 0.3} c {g 0.13 0.3} b
+                 {g 0.13 0.3} c {g 0.13 0.3} b {g 0.13 0.15} c {g 0.13 0.15} c}
+    set out_p [sense_write_strip p 0.35 $out_p_y bottom $p_items 0.14]
+    set out_n [sense_write_strip n 0.35 $out_n_y top $n_items 0.14]
+    set names {dout gate_qbuf supply_1 qbuf gate_q_buffer supply_2 gate_snb qn_n
+               gate_q_nor qn_p q_p gate_qn q_n gate_spb
+               supply_3 spb gate_sp supply_4 gate_sn snb}
+    foreach name $names n_entry $out_n p_entry $out_p {
+        set n($name) $n_entry
+        set p($name) $p_entry
+    }
+    foreach name {gate_qbuf gate_q_buffer gate_snb gate_q_nor gate_qn gate_spb gate_sp gate_sn} {
+        sense_write_gate_to $p($name) [lindex $n($name) 2]
+    }
+    foreach name {supply_1 supply_2 supply_3 supply_4} {
+        sense_write_contact_to $p($name) $rail_y
+        sense_write_contact_to $n($name) $vss_top_y
+    }
+    foreach name {qn_p q_p} {
+        sense_write_contact_to $n($name) $vss_top_y
+    }
+
+    # gap tracks
+    set track_a [expr {$out_p_y + 1.55}]
+    set track_b [expr {$track_a + 0.50}]
+    set track_c [expr {$track_b + 0.50}]
+    set track_d [expr {$track_c + 0.50}]
+
+    foreach name {dout qbuf spb snb} {
+        sense_write_strap [lindex $p($name) 1] [sense_write_middle $p($name)] \
+            [sense_write_middle $n($name)]
+    }
+    foreach {name track} [list qn_n $track_a q_n $track_b] {
+        set x [lindex $n($name) 1]
+        sense_write_strap $x $track [sense_write_middle $n($name)]
+    }
+    foreach {name track} [list qn_p $track_a q_p $track_b] {
+        set x [lindex $p($name) 1]
+        sense_write_strap $x [sense_write_middle $p($name)] $track
+    }
+    foreach {name track} [list qbuf $track_a spb $track_a snb $track_c] {
+        sense_write_via [lindex $p($name) 1] $track
+    }
+    foreach {name track} [list gate_qbuf $track_a gate_q_buffer $track_b gate_snb $track_c \
+                              gate_q_nor $track_b gate_qn $track_a gate_spb $track_a \
+                              gate_sp $track_d gate_sn $track_b] {
+        sense_write_polycontact [lindex $p($name) 1] $track
+    }
+    sense_write_hwire metal1 $track_a [lindex $p(gate_qbuf) 1] [lindex $p(qbuf) 1]
+    sense_write_hwire metal1 $track_a [lindex $p(qn_n) 1] [lindex $p(gate_qn) 1]
+    sense_write_hwire metal1 $track_a [lindex $p(gate_spb) 1] [lindex $p(spb) 1]
+    sense_write_hwire metal1 $track_b [lindex $p(gate_q_buffer) 1] [lindex $p(q_n) 1]
+    sense_write_hwire metal1 $track_b [lindex $p(supply_3) 1] [lindex $p(gate_sn) 1]
+    sense_write_hwire metal1 $track_c [lindex $p(gate_snb) 1] [lindex $p(snb) 1]
+    sense_write_hwire metal1 $track_d [lindex $p(gate_sp) 1] [lindex $p(supply_4) 1]
+    sense_write_label Q  metal1 [lindex $p(gate_q_buffer) 1] [expr {$track_b - 0.1}] \
+        [lindex $p(gate_q_nor) 1] [expr {$track_b + 0.1}] 0
+    sense_write_label QN metal1 [lindex $p(qn_n) 1] [expr {$track_a - 0.1}] \
+        [lindex $p(qn_p) 1] [expr {$track_a + 0.1}] 0
+
+    # SN and SP up from the latch, jogging over the inner VDD rail
+    set sn_from [lindex $sn_p 0 1]
+    set sp_from [lindex $sp_p 1 1]
+    set sn_to   [lindex $p(supply_3) 1]
+    set sp_to   [lindex $p(supply_4) 1]
+    sense_write_vwire metal2 $sn_from [sense_write_middle [lindex $sn_p 0]] $sn_jog_y 0.21
+    sense_write_hwire metal2 $sn_jog_y $sn_from $sn_to 0.23
+    sense_write_vwire metal2 $sn_to $sn_jog_y $track_b 0.21
+    sense_write_via $sn_to $track_b
+    sense_write_vwire metal2 $sp_from [sense_write_middle [lindex $sp_p 1]] $sp_jog_y 0.21
+    sense_write_hwire metal2 $sp_jog_y $sp_from $sp_to 0.23
+    sense_write_vwire metal2 $sp_to $sp_jog_y $track_d 0.21
+    sense_write_via $sp_to $track_d
+
+    # DOUT pin above the NMOS row
+    set dout_x [lindex $n(dout) 1]
+    set dout_y [sense_write_middle $n(dout)]
+    sense_write_rect metal2 0 [expr {$dout_y - 0.115}] \
+        [expr {$dout_x + 0.105}] [expr {$dout_y + 0.115}]
+    sense_write_label DOUT metal2 0 [expr {$dout_y - 0.115}] $dout_x [expr {$dout_y + 0.115}]
+
+    sense_write_data_lines $height
+    select top cell
+}
+
+sense_write_draw_sense_amp
+gds write $out/sram_sense_amp.gds
+sense_write_draw_write_driver
+gds write $out/sram_write_driver.gds
+
+proc height {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    return [expr {$y2 - $y1}]
+}
+
+# pin of a placed cell, copied to the column
+proc repin {cell name x y} {
+    load $cell
+    select top cell
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    load sram_critical_column
+    pin $name m2 [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]
+}
+
+# ------------------------------------------------------------------------------
+# Column
+# ------------------------------------------------------------------------------
+# The mux's top edge is y = 0. Row i from the bottom holds xcell(15-i),
+# flipped on odd rows so that each pair of rows shares its edge contacts.
+# The sense amplifier (10 um wide) is centred under the array with its top
+# VDD rail (0.46 um) over the mux's, and the write driver abuts it below.
+
+set senseX  -5.00
+set senseY  [expr {-3.85 - [height sram_sense_amp]}]
+set writeY  [expr {$senseY - [height sram_write_driver]}]
+
+proc place {cell name x y {orient ""}} {
+    box 0 0 0 0
+    getcell $cell {*}$orient child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+newcell sram_critical_column
+
+place sram_colmux xmux 0 0
+for {set row 0} {$row < 16} {incr row} {
+    set index [expr {15 - $row}]
+    if {$row % 2} {
+        place sram_bitcell xcell$index 0 [expr {($row + 1) * $cellH}] v
+    } else {
+        place sram_bitcell xcell$index 0 [expr {$row * $cellH}]
+    }
+    set y [expr {$row * $cellH}]
+    pin WL$index m3 2.30 [expr {$y + 0.45}] 2.70 [expr {$y + 0.75}]
+}
+set arrayTop [expr {16 * $cellH}]
+place sram_precharge    xpre 0 $arrayTop
+place sram_sense_amp    xsa  $senseX $senseY
+place sram_write_driver xwd  $senseX $writeY
+
+# VSS down the left side to the rail shared by the sense amplifier and driver
+rect m2 -5.50 -2.20 0.79 -2.00
+rect m2 -5.50 [expr {$senseY + 0.08}] -5.30 -2.00
+rect m1 -5.55 $senseY -5.00 [expr {$senseY + 0.46}]
+cut via1 -5.40 [expr {$senseY + 0.23}]
+
+# VDD down the right side to the driver's bottom rail
+rect m1  5.00 -4.31 5.60 -3.85
+rect m1  5.00 $writeY 5.60 [expr {$writeY + 0.46}]
+rect m2  5.25 [expr {$writeY + 0.08}] 5.55 -3.93
+cut via1 5.40 -4.08
+cut via1 5.40 [expr {$writeY + 0.23}]
+
+pin BL       m2  1.22   9.80   1.42  10.20
+pin BLB      m2  3.58   9.80   3.78  10.20
+pin VDDARRAY m2  2.11   9.80   2.89  10.20
+pin VGND     m2  1.63   9.80   1.83  10.20
+pin VSS      m2  0.59   9.80   0.79  10.20
+pin PRE_N    m1  0.34 [expr {$arrayTop + 1.145}] 0.66 [expr {$arrayTop + 1.465}]
+pin SEL      m1  4.04  -1.715  4.36  -1.395
+pin SEL_N    m1  4.04  -3.565  4.36  -3.245
+pin VDD      m2  5.25 -10.20   5.55  -9.80
+pin DL       m2  2.85  -4.36   3.15  -4.10
+pin DLB      m2  4.53  -4.36   4.83  -4.10
+repin sram_sense_amp    SAE  $senseX $senseY
+repin sram_sense_amp    DOUT $senseX $senseY
+repin sram_write_driver DIN  $senseX $writeY
+repin sram_write_driver WEN  $senseX $writeY
+
+gds write $out/sram_critical_column.gds
+quit -noprompt

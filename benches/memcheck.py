@@ -265,6 +265,9 @@ def retention(folder, vdd, pattern, words):
         if abs(figures[f"vgnd_{moment}_mv"] - vgnd_dc) > VGND_GUARD_MV:
             guard.append(f"VGND at the {moment} of the hold is off its DC value by more than "
                          f"{VGND_GUARD_MV:g} mV")
+    order = s.run_words(words)
+    if any(read["word"] != order[index % len(order)] for index, read in enumerate(reads)):
+        guard.append("the reads do not follow the run's word order from the first one")
     falls = wave.crossings("pd_req", 0.0, None, direction=-1)
     if not falls:
         guard.append("pd_req never falls")

@@ -39,9 +39,9 @@ function    Reset release at 25 ns, cells preloaded with the complement of the  
             floor(r/2) mod 4, the previous word).
 retention   Starts in Power-down with the data held, DOUT set to the            errors, idd_pd_na,
             complement of the first word read and the clock stopped. Holds 10   wake_ns, and the guard
-            us, restarts the clock, lowers pd_req 0.1 ns after the second       figures below
-            edge, and a host register stage raises ce on the edge after it
-            sees ready. Reads back the run's 16 words.
+            us, restarts the clock and lowers pd_req 0.1 ns after the second    figures below
+            edge. The host raises ce on the edge after it sees ready and
+            reads the run's 16 words in order from there.
 startup     VDDARRAY, VDD and the drivers ramp from zero in 200 ns with rst_n   errors, vgnd_settled_mv
             low and the clock stopped, the clock starts at 230 ns and the
             reset is released at 400 ns, four words are written and read,
@@ -53,11 +53,32 @@ snm         Read butterfly of one cell with WL, BL and BLB at the supply, each  
             lobe, negative when a lobe closes.
 ==========  ==================================================================  =========================
 
+The retention host is built from kit cells on the drivers' supply and is held
+in reset through the hold. An sg13g2_dfrbpq_1 registers ready and drives ce.
+A binary counter of sg13g2_dfrbpq_1 flip-flops, with sg13g2_xor2_1 and
+sg13g2_and2_1 cells, steps at every edge at which ce is high, and its bits
+drive the address pins through sg13g2_buf_1 cells. The address bits are
+taken from the counter bits as given in the following table, so that count k
+presents the k-th word of the run.
+
+==========  ========================  ========================
+Address     16 words (one a row)      64 words
+==========  ========================  ========================
+A[1:0]      counter bits 2 and 1      counter bits 1 and 0
+A[5:2]      counter bits 3 to 0       counter bits 5 to 2
+==========  ========================  ========================
+
+The deck parameter ``request_after_ns`` (0.1 by default) sets how long after
+its edge pd_req falls. The run lasts one edge longer than the reads need, so a
+request that misses its edge still reads every word, and the host keeps
+reading from word 0 again after the last one.
+
 The retention bench also prints V(RELEASE) and VGND at the start and end of
 the hold, the VGND of a separate DC solution and the current of each supply
-branch. It fails unless RELEASE is below a tenth of the supply and VGND is
-within 5 mV of the DC solution at both ends. The DC solution is the operating
-point of a separate zero-length transient, solved with only the stored nodes
+branch. It fails unless RELEASE is below a tenth of the supply, VGND is
+within 5 mV of the DC solution at both ends and the reads follow the run's
+word order from the first one. The DC solution is the operating point of a
+separate zero-length transient, solved with only the stored nodes
 held (the high node of every cell, the sequencer's flops and the control's
 input registers), because a plain operating point loses every ``.nodeset``
 in gmin stepping and leaves the cells metastable. The startup bench alone uses
@@ -68,6 +89,8 @@ trapezoidal integration (doc/design_notes.rst).
 
 The judges are tested in tests/ on cases in tests/cases/ (memcheck, snm).
 Each case has a known answer. A wrong bit, a missing read, a slow read in
-either order, a garbled or missing waveform, RELEASE left high and VGND off
-its DC value must each be caught. tests/test_generated.py checks that the
-committed decks and array netlists equal their generators' output.
+either order, a garbled or missing waveform, RELEASE left high, VGND off its
+DC value and a host whose reads leave the run's word order must each be
+caught, and a wake whose ready comes one edge late must read every word.
+tests/test_generated.py checks that the committed decks and array netlists
+equal their generators' output.

@@ -53,19 +53,37 @@ and lets the low node settle. The control's input registers are held too
 metastable, which would draw crossbar current through the whole hold with the
 clock stopped.
 
-4. The clamp does not set VGND
-==============================
+4. VGND stayed near 0.15 V at ss with every small clamp
+=======================================================
 
 The plan sized the clamp so that the fresh hold margin at ss, 1.08 V, 0 C
-falls to about 240 mV. The array's own leakage paths hold VGND near 0.15 V at
-that corner whatever the clamp (143 mV with the smallest clamp, 144 mV with
-the sleep switch narrowed to 0.15 um), and the hold margin there is 422 mV.
-The margin needed for 1e-9 comes out at 139 mV at ss, 1.08 V, 70 C from the
-hand estimate (doc/mpfp_estimate.rst).
+falls to about 240 mV. At that corner every small clamp left VGND between
+142.5 and 151.0 mV, the 0.15/4 um clamp gave a lower VGND than the 0.15/1 um
+one, and narrowing the sleep switch to 0.15 um moved VGND by 1 mV. This was
+first taken to mean that the cells' own paths to VSS hold VGND whatever the
+clamp.
 
-Fix: the clamp is kept small (0.15/4 um), which gives the lowest array
-current at tt (2.57 nA) and lets VGND rise to 209 mV at ff, 1.32 V, 70 C.
-The full model must still confirm the failure probability.
+A split of the currents at VGND showed that reading to be wrong. The cells
+have no DC path from VGND to VSS apart from their source junctions, which
+carry 3 fA. At ss, 0 C the cells send 95.1 pA into VGND, the clamp's channel
+carries 90.9 pA of it back to VSS and the sleep switch 4.3 pA, while the
+clamp's gate and junction carry less than 1 fA. The clamp therefore sets
+VGND. The 0.15/4 clamp conducts more than the 0.15/1 one at the same bias
+because the threshold of the kit's lv NMOS falls with channel length (270 mV
+at 4 um against 318 mV at 1 um, ss, 0 C). At 0 C the lower threshold more
+than makes up for the longer channel (90.8 against 63.2 pA at 142.5 mV), so
+the longer clamp holds VGND lower. The split at ss, tt and ff and VGND
+against clamp size are given in Section 6 of the Hand MPFP estimate of the
+retention hold margin (scratch copies of the retention deck's operating
+point with zero-volt sources at VGND, schematic).
+
+Fix: the clamp stays at 0.15/4 um. At ss, 0 C it holds VGND at 142.5 mV,
+which leaves 422 mV of hold margin against at most 155 mV needed, and at ff,
+1.32 V, 70 C it gives the highest VGND of the sizes tried (209.3 mV), so the
+least leakage there. No diode-connected clamp can trade the spare margin for
+leakage at ss, because the margin falls to the needed one only near
+VGND = 0.7 V, where each size tried conducts more than 1 uA against the
+array's 0.1 nA. The full model must still confirm the failure probability.
 
 5. The first whole-macro runs cost 25 s of CPU a cycle
 ======================================================
@@ -143,3 +161,84 @@ The deck writes the checkerboard through the same data levels as the other
 benches, which use ``{pattern}``, but the startup row sets no pattern.
 
 Fix: the startup deck sets ``.param pattern = 0`` itself.
+
+11. A late wake request cut the retention bench's reads
+=======================================================
+
+With pd_req falling 19.9 ns after an edge at ss_cold, the request missed the
+next edge and ready rose one edge later than with the usual 0.1 ns. The
+host's addresses followed a fixed schedule in the deck, so its first read
+landed on word 4, word 0 was never read and the run reported 4 wrong bits,
+although no data was lost.
+
+Fix: the host counts its own reads. A counter of sg13g2_dfrbpq_1 flip-flops
+on the bench clock is stepped by the host's ce register and selects the
+address, so the request's phase moves the read sequence as a whole. The run
+has one edge to spare for a late ready. The judge fails a run whose reads
+leave the run's word order, and the deck parameter ``request_after_ns``
+(0.1 ns unless set) places pd_req's fall after its edge. The retention runs
+at ss_cold with pd_req at three phases are given in the following table
+(pattern 0, 16 words, schematic).
+
+=========  ======  =======  ================  ==================
+pd_req     Wrong   Wake     Ready rises       First read at the
+after its  bits    (ns)     after the clock   edge after the
+edge (ns)                   restart (ns)      clock restart
+=========  ======  =======  ================  ==================
+0.1        0       82.45    90.7              6
+10         0       72.55    90.7              6
+19.9       0       82.65    110.7             7
+=========  ======  =======  ================  ==================
+
+The runs were made with the command below, at 0.1 ns without the last
+setting. The run at 10 ns was made with ``--schematic`` added, because by
+then the drawn leaves had layout keys, and a copy of the 19.9 ns run deck
+set to 10 ns gave the same figures.
+
+.. code-block:: sh
+
+   signoff sim signoff/sram.toml retention --corner ss_cold --samples 0 \
+       --at pattern=0 --at words=16 --at request_after_ns=19.9
+
+In every run the host read all 16 words in the run's order. One run took
+about 9 minutes of one core.
+
+12. VGND went below VSS at power-down entry
+===========================================
+
+The startup bench showed VGND at -19.5 mV at ss_cold 20 us after power-down
+entry from VSS (-20.6 mV in the run below). In the startup run's waveform
+VGND leaves VSS only while RELEASE falls. It stays at VSS while SLEEP rises
+20 ns earlier, is at -2.2 mV with RELEASE at 0.68 V, and reaches -30.2 mV as
+RELEASE reaches VSS 1.5 ns later. From there it rises by 0.5 mV per us.
+
+The cause is the gate-drain overlap of the 60 um sleep switch, 24.1 fF at
+ss, 0 C. While RELEASE is high the switch's channel holds VGND at VSS. Once
+RELEASE has fallen below about 0.6 V the switch has turned off, and the
+overlap couples the rest of the swing into VGND, whose capacitance is only
+527 fF. The runs below confirm it (ss_cold, schematic).
+
+* VGND's capacitance was weighed with a 10 fC pulse into VGND 70 ns after
+  the entry, which raised VGND by 18.97 mV, in a copy of the startup run
+  deck stopped at 1.1 us. The dip therefore holds 15.9 fC, against about
+  14.5 fC from the overlap with a 0.6 V swing.
+* The footer alone, driven with the same RELEASE waveform and loaded with
+  527 fF, dips by 28.8 mV, against 30.2 mV in the macro.
+* With RELEASE slowed through 1 Mohm from 20 ns before the entry (141 ns
+  from 90 % to 10 %) in a copy of the startup run deck, the dip falls to
+  18.6 mV. The switch then holds VGND down to a gate voltage of about
+  0.45 V, but the swing below its threshold still couples.
+
+The startup run was made with
+``signoff sim signoff/sram.toml startup --corner ss_cold --samples 0`` while
+every leaf was still simulated from its schematic, and the copies named
+above were made from its run deck.
+
+The dip is not a problem. It raises the voltage across the cells to 1.11 V,
+and it forward-biases the pull-down source junctions by only 30 mV, far below
+conduction. At wake the switch returns VGND to VSS, and the startup bench
+reads every word back. Its one effect is that at ss_cold VGND starts its
+rise to the retention bias from -30 mV, with a net charging current of
+0.26 nA, so it needs well over 0.3 ms to approach 142.5 mV. The bench's
+vgnd_settled_mv at ss_cold is therefore a point on that rise, not a settled
+value.

@@ -155,35 +155,91 @@ MNCLAMP is sg13_lv_nmos with W = 0.15 um, L = 4 um, ng = 1.
 
 The clamp was meant to set VGND so that the fresh hold margin at ss, 1.08 V,
 0 C (the lowest retention voltage at ss) falls to the needed margin, with
-VGND as high as possible to save leakage. The simulations show that this
-trade does not arise in this array. The table below gives VGND and the array
-current for the clamp sizes tried, from the array operating point of
-Section 8 with the footer netlist copied and its clamp size made a parameter.
+VGND as high as possible to save leakage.
+
+In power-down the footer holds the only DC paths from VGND to VSS. The table
+below gives the currents into and out of VGND with the 0.15/4 clamp, from
+the retention deck's operating point with zero-volt sources at VGND
+(Section 8.3). The on pull-downs pass on the leakage that reaches the low
+node of each cell, and their gates tunnel from the high node into VGND. The
+source junctions of the pull-downs take current out of VGND and are entered
+as negative.
+
+=================================  ===========  ===========  ===========
+Current                            ss 1.08 V    tt 1.20 V    ff 1.32 V
+                                   0 C (pA)     27 C (nA)    70 C (nA)
+=================================  ===========  ===========  ===========
+VGND (mV)                          142.5        121.0        209.3
+Into VGND
+On pull-down channels (256)        64.9         1.084        90.6
+Off pull-down channels (256)       3.0          0.736        30.1
+On pull-down gate tunnelling       27.0         0.325        1.88
+Pull-down source junctions (512)   -0.003       -0.00003     -0.0014
+Total at the slice connections     95.1         2.146        122.6
+Out of VGND
+Clamp channel                      90.9         1.652        98.6
+Clamp gate                         0.0008       0.00001      0.0010
+Clamp junction                     < 0.0001     < 0.00001    < 0.00001
+Sleep switch channel               4.25         0.496        23.9
+Sleep switch gate                  0.028        0.0001       0.0027
+Sleep switch junction              0.0008       0.00001      0.0003
+Total at the footer's terminals    95.1         2.146        122.6
+Clamp share of the total           95.5 %       76.9 %       80.5 %
+=================================  ===========  ===========  ===========
+
+The clamp's channel therefore sets VGND, and the sleep switch's channel
+carries nearly all the rest. Gate tunnelling of the on pull-downs is 28 % of the
+current into VGND at ss, 0 C, 15 % at tt and 1.5 % at ff. The table below
+gives VGND against the clamp size from the same operating point, with the
+clamp's W and L changed in the copy of the footer netlist. The array current
+is that of the array operating point of Section 8.2.
 
 ==============  ===========  ===========  ===========  ===========
-MNCLAMP W/L     VGND ss 0 C  VGND ff 70   VGND tt 27   Array
+MNCLAMP W/L     VGND ss 0 C  VGND tt 27   VGND ff 70   Array
 (um)            (mV)         C (mV)       C (mV)       current tt
                                                        27 C (nA)
 ==============  ===========  ===========  ===========  ===========
-10 / 0.5        29.7         50.7         26.5         4.12
-2 / 0.5         87.1         115.6        78.1         3.06
-0.5 / 0.5       132.0        156.2        116.2        2.62
-0.15 / 1        151.0        158.2        118.3        2.60
-0.15 / 2        144.3        177.4        116.9        2.61
-0.15 / 4        142.6        209.3        121.0        2.57
+10 / 0.5        29.7         26.5         50.7         4.12
+2 / 0.5         87.1         78.1         115.6        3.06
+1 / 1           95.0         90.1         136.1        not run
+0.5 / 0.5       132.0        116.2        156.2        2.62
+0.3 / 4         123.6        117.9        198.9        not run
+0.15 / 1        151.0        118.3        158.2        2.60
+0.15 / 2        144.2        116.9        177.4        2.61
+0.15 / 4        142.5        121.0        209.3        2.57
 ==============  ===========  ===========  ===========  ===========
 
-Even with the smallest clamps VGND stays near 0.15 V at ss, 0 C. A scratch
-run with MNSW narrowed to 0.15 um gave the same VGND (143.7 mV), so the
-cells' own paths from VGND to VSS hold it there, not the footer. The stored
-lobe at that bias is 422 mV. It would fall to the needed margin only near
-VGND = 0.7 V (154.4 mV of margin against 143.9 mV needed at ss, 0 C), which
-no clamp size can reach.
+Among the 0.15 um clamps, VGND at ss, 0 C falls as the clamp gets longer.
+The threshold of the lv NMOS falls with channel length, and at 0 C the lower
+threshold outweighs the longer channel. The following table gives the
+model's threshold and the channel current of one diode-connected device at
+VGS = VDS = 142.5 mV, ss, 0 C.
+
+==============  ==============  ==============
+MNCLAMP W/L     Threshold       Channel
+(um)            (mV)            current (pA)
+==============  ==============  ==============
+0.15 / 0.5      356.6           30.9
+0.15 / 1        317.9           63.2
+0.15 / 2        291.1           84.5
+0.15 / 4        270.2           90.8
+==============  ==============  ==============
+
+At ff, 1.32 V, 70 C the longer channel wins (98.7 nA at 0.15/4 against
+255.7 nA at 0.15/1, one device at 209.3 mV), so there the 0.15/4 clamp gives
+the highest VGND of the sizes tried.
+
+The stored lobe at ss, 0 C with the 0.15/4 clamp is 422 mV. It would fall to
+the needed margin only near VGND = 0.7 V (154.4 mV of margin against
+143.9 mV needed at ss, 0 C). No diode-connected clamp of the sizes tried can
+hold VGND there, because at 0.7 V each of them conducts more than 1.1 uA
+(one device, ss, 0 C) against the array's 0.1 nA.
 
 The clamp is therefore kept small. At 0.15/4 it gives the lowest array
 current at tt, 27 C (2.57 nA, within the array's 8 nA share of the standby
-budget) and the lowest current at ff, 1.32 V, 70 C, where it lets VGND rise
-to 209 mV. The differences among the small sizes at tt are within 2 %.
+budget) and the highest VGND at ff, 1.32 V, 70 C (209.3 mV), where the
+leakage is largest. The array currents of the small sizes at tt differ by
+less than 2 %.
 
 7 Retention bias at each corner
 ===============================
@@ -266,6 +322,37 @@ and the smallest stored-value separation over the 256 cells. The corners are
 the model sections mos_tt, mos_ss, mos_ff, mos_sf and mos_fs with the
 temperatures and supplies of Section 7.
 
+8.3 Currents at VGND
+--------------------
+
+The split of Section 6 uses scratch copies of the retention bench's run deck,
+as written by
+
+.. code-block:: sh
+
+   signoff sim signoff/sram.toml retention --corner ss_cold --samples 0 \
+       --at pattern=0 --at words=16
+
+with the corner's model sections, temperature and supply set in the header
+for tt and ff_hot. Each copy is changed as follows:
+
+* a zero-volt source between VGND and the VGND pin of each slice in
+  ``sram16x16``,
+* a zero-volt source on each of the four terminals of MNSW and MNCLAMP in
+  ``sram_footer``, with the clamp's W and L set for the run,
+* a control section that runs only the zero-length transient of the DC
+  reference and writes the source currents and the device outputs ``ids``,
+  ``igs``, ``igd``, ``igb``, ``isb`` and ``idb`` of MNSW, MNCLAMP and all 512
+  pull-downs.
+
+The first row of the transient is the operating point. Into VGND, a
+pull-down gives ``ids + igs - isb``. Out of VGND, the clamp gives ``ids``
+(channel), ``igs + igb`` (gate) and ``idb`` (junction), and the sleep switch
+``ids``, ``-igd`` and ``idb``. The device outputs add up to the slice
+currents within 0.24 pA at ss, 0 C, inside the solver's current tolerance of
+1 pA, and the slice and footer currents balance exactly. One run takes about
+35 s of CPU.
+
 9 Open items
 ============
 
@@ -276,6 +363,5 @@ The following figures are not confirmed yet:
   of ss, 1.08 V, 70 C (Section 5). The full model must confirm the
   failure probability at the specification's corner.
 * Mismatch in the array operating point. VGND and the array current are for
-  a mismatch-free array, and the cell leakage that holds VGND near 0.15 V has
-  not been broken down by path.
+  a mismatch-free array.
 * The defect densities of a 90 nm study stand in for SG13G2 aging data.

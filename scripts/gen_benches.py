@@ -252,31 +252,59 @@ def function_deck():
 # Retention
 # ------------------------------------------------------------------------------
 
+def counter_taps(order):
+    """Counter bit that drives each address bit, so that count k selects order[k]."""
+    width = (len(order) - 1).bit_length()
+    taps = []
+    for address_bit in range(6):
+        for count_bit in range(width):
+            if all((word >> address_bit) & 1 == (index >> count_bit) & 1
+                   for index, word in enumerate(order)):
+                taps.append(count_bit)
+                break
+        else:
+            raise ValueError(f"address bit {address_bit} follows no counter bit")
+    return width, taps
+
+
+def host_counter(order):
+    """Read counter of kit flip-flops, stepped at every edge that ce is high."""
+    width, taps = counter_taps(order)
+    lines = []
+    carry = "host_ce"
+    for bit in range(width):
+        lines.append(f"xcount{bit} host_q{bit} clk host_d{bit} host_rst vddh 0 sg13g2_dfrbpq_1")
+        lines.append(f"xsum{bit} host_d{bit} host_q{bit} {carry} vddh 0 sg13g2_xor2_1")
+        if bit < width - 1:
+            lines.append(f"xcarry{bit} host_t{bit} host_q{bit} {carry} vddh 0 sg13g2_and2_1")
+            carry = f"host_t{bit}"
+    for bit, tap in enumerate(taps):
+        lines.append(f"xba{bit} a{bit} host_q{tap} vddh 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def request_wave(origin):
+    """pd_req falls request_after_ns after the request edge."""
+    edge = s.edge_ns(s.REQUEST_EDGE, origin)
+    half = s.EDGE_NS / 2
+    return (f"pwl(0 {{vdd}} {{({edge - half:.3f}+request_after_ns)*1e-9}} {{vdd}} "
+            f"{{({edge + half:.3f}+request_after_ns)*1e-9}} 0)")
+
+
 def retention_block(words):
-    ops = s.retention_ops(words)
+    order = s.run_words(words)
     origin = s.WAKE_CLOCK_NS
-    last_edge = s.FIRST_READ_EDGE + len(ops)
+    last_edge = s.FIRST_READ_EDGE + len(order)
     edges = [s.edge_ns(k, origin) for k in range(last_edge + 1)]
-    request = s.edge_ns(s.REQUEST_EDGE, origin) + s.REQUEST_AFTER_EDGE_NS
     parts = [f"* {words} words read after the wake", clock_driver(clock(edges)),
-             driver("pd_req", pwl(1, [(request, 0)]))]
-    address = {f"a{bit}": [] for bit in range(6)}
-    for index, (_, word) in enumerate(ops):
-        time = 0.0 if index == 0 else s.edge_ns(s.FIRST_READ_EDGE + index - 1, origin) + s.CYCLE_NS / 2
-        for bit in range(6):
-            address[f"a{bit}"].append((time, (word >> bit) & 1))
-    for bit in range(6):
-        pin = f"a{bit}"
-        initial = address[pin][0][1]
-        parts.append(driver(pin, pwl(initial, address[pin][1:])))
-    first_word = ops[0][1]
-    for bit, symbol in enumerate(word_symbols(first_word, invert=True)):
+             driver("pd_req", request_wave(origin)), host_counter(order)]
+    for bit, symbol in enumerate(word_symbols(order[0], invert=True)):
         other = COMPLEMENT[symbol]
         node = f"xdut.xslice{bit}.xsa"
         parts.append(f".ic v({node}.q)={LEVELS[symbol]} v({node}.qn)={LEVELS[other]}")
         parts.append(f".nodeset v({node}.q)={LEVELS[symbol]} v({node}.qn)={LEVELS[other]}")
-    # The host keeps reading the last word until the end, so the run covers
-    # the last edge's whole cycle.
+    # The host keeps reading until the end. The run covers one edge more than
+    # the reads need, so a request that misses its edge still reads every word.
     parts.append(tran(s.edge_ns(last_edge, origin) + s.CYCLE_NS))
     return "\n".join(parts)
 
@@ -284,7 +312,7 @@ def retention_block(words):
 def retention_deck():
     out = [banner("retention.sp", "retention bench of the retention SRAM macro")]
     out.append(COMMON.format(supplies=STEADY))
-    out.append("* host: a register stage that presents its read after it sees ready")
+    out.append("* host: a register stage that starts reading on the edge after it sees ready")
     out.append(driver("host_rst", pwl(0, [(s.HOLD_NS, 1)])))
     out.append("xhost host_ce clk ready host_rst vddh 0 sg13g2_dfrbpq_1")
     out.append("xbce ce host_ce vddh 0 sg13g2_buf_1")
@@ -293,6 +321,7 @@ def retention_deck():
     for bit in range(s.BITS):
         out.append(driver(f"din{bit}", pwl(0, [])))
     out.append("")
+    out.append(f".param request_after_ns = {s.REQUEST_AFTER_EDGE_NS:g}")
     out.append(".param run_words = {words}")
     out.append(".if (run_words == 64)")
     out.append(retention_block(64))

@@ -101,6 +101,20 @@ def test_retention_known_answer():
     assert figures["wake_ns"] == pytest.approx(81.9, abs=0.02)
 
 
+def test_retention_late_request_moves_the_reads():
+    code, figures, _ = run("retention", "retention_late_request")
+    assert code == 0
+    assert figures["errors"] == 0
+    assert figures["wake_ns"] == pytest.approx(82.1, abs=0.02)
+
+
+def test_retention_reads_on_a_fixed_schedule_fail():
+    code, figures, stderr = run("retention", "retention_fixed_schedule")
+    assert code != 0
+    assert figures["errors"] == 4
+    assert "word order" in stderr
+
+
 def test_retention_vgnd_off_its_dc_value_fails():
     code, figures, stderr = run("retention", "retention_vgnd_drift")
     assert code != 0

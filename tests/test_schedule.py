@@ -58,3 +58,15 @@ def test_checkerboard_inverse_differs_in_every_bit():
 def test_other_word_counts_fail():
     with pytest.raises(ValueError):
         s.run_words(32)
+
+
+@pytest.mark.parametrize("words", [16, 64])
+def test_host_counter_reads_the_run_in_order(words):
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+    import gen_benches
+    order = s.run_words(words)
+    width, taps = gen_benches.counter_taps(order)
+    for count, word in enumerate(order):
+        address = sum(((count >> tap) & 1) << bit for bit, tap in enumerate(taps))
+        assert address == word
+    assert 2 ** width == len(order)

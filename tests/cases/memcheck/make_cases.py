@@ -69,13 +69,16 @@ def write(path, traces, constants, stop_ns, vecnames=True):
 # Macro that reads with given access times
 # ------------------------------------------------------------------------------
 
-def accesses(ops, first_edge, origin, traces, memory, delays, flips=(), skip=()):
-    """Drive ops from first_edge; return the time of the last DOUT change."""
+def accesses(ops, first_edge, origin, traces, memory, delays, flips=(), skip=(), launch=None):
+    """Drive ops from first_edge; return the time of the last DOUT change.
+
+    Inputs change at the falling edge before each access, or launch ns after
+    the rising edge before it, as a register-stage host's would."""
     read_index = 0
     last_change = None
     for index, (kind, word) in enumerate(ops):
         edge = s.edge_ns(first_edge + index, origin)
-        setup = edge - s.CYCLE_NS / 2
+        setup = edge - s.CYCLE_NS / 2 if launch is None else edge - s.CYCLE_NS + launch
         if index in skip:
             traces["ce"].step(setup, 0)
             continue
@@ -100,6 +103,8 @@ def accesses(ops, first_edge, origin, traces, memory, delays, flips=(), skip=())
                 last_change = edge + delay
             traces[f"dout{bit}"].step(edge + delay, level)
     end = s.edge_ns(first_edge + len(ops), origin) - s.CYCLE_NS / 2
+    if launch is not None:
+        end = s.edge_ns(first_edge + len(ops) - 1, origin) + launch
     traces["ce"].step(end, 0)
     traces["we"].step(end, 0)
     return last_change
@@ -148,28 +153,36 @@ POWER_DOWN = {"vvdda#branch": -8e-9, "vvdd#branch": -20e-9, "vvddseq#branch": -4
               "sleep": VDD, "xdut.vgnd": 0.150}
 
 
-def retention_case(name, vgnd_end=0.150, release_high=False, delay=2.0):
-    ops = s.retention_ops(16)
+HOST_LAUNCH_NS = 0.4
+
+
+def retention_case(name, vgnd_end=0.150, release_high=False, delay=2.0,
+                   request_after=s.REQUEST_AFTER_EDGE_NS, late=0, words=None):
+    """A wake whose ready rises late edges after the usual one. The host reads
+    words in that order from the edge after it sees ready."""
+    order = s.run_words(16)
+    words = order if words is None else words
+    ops = [("R", word) for word in words]
     origin = s.WAKE_CLOCK_NS
+    first_read = s.FIRST_READ_EDGE + late
     traces = fresh(["clk", "ce", "we"] + [f"a{b}" for b in range(6)]
                    + [f"din{b}" for b in range(s.BITS)] + [f"dout{b}" for b in range(s.BITS)]
                    + ["ready", "release", "pd_req", "xdut.vgnd"])
     traces["pd_req"].points = [(0.0, VDD)]
-    request = s.edge_ns(s.REQUEST_EDGE, origin) + s.REQUEST_AFTER_EDGE_NS
+    request = s.edge_ns(s.REQUEST_EDGE, origin) + request_after
     traces["pd_req"].step(request, 0.0)
     traces["release"].points = [(0.0, VDD if release_high else 0.0)]
     traces["release"].step(request + 0.3, VDD)
     traces["xdut.vgnd"].points = [(0.0, 0.150), (s.HOLD_NS - 100.0, 0.150),
                                   (s.HOLD_NS, vgnd_end), (request, vgnd_end),
                                   (request + 1.0, 0.0)]
-    traces["ready"].step(s.edge_ns(s.REQUEST_EDGE + 2, origin) + 0.3, VDD)
+    traces["ready"].step(s.edge_ns(s.REQUEST_EDGE + 2 + late, origin) + 0.3, VDD)
     memory = {"pattern": 0}
     memory.update({word: s.word_data(word, 0) for word in range(s.WORDS)})
-    first = ops[0][1]
     for bit in range(s.BITS):
-        traces[f"dout{bit}"].points = [(0.0, VDD * (1 - ((memory[first] >> bit) & 1)))]
-    accesses(ops, s.FIRST_READ_EDGE, origin, traces, memory, [delay])
-    last = s.FIRST_READ_EDGE + len(ops)
+        traces[f"dout{bit}"].points = [(0.0, VDD * (1 - ((memory[order[0]] >> bit) & 1)))]
+    accesses(ops, first_read, origin, traces, memory, [delay], launch=HOST_LAUNCH_NS)
+    last = first_read + len(ops)
     clock(traces, last, origin)
     folder = HERE / name
     write(folder / "retention.txt", traces, POWER_DOWN, s.edge_ns(last, origin) + 2.0)
@@ -188,6 +201,10 @@ def main():
     retention_case("retention_good")
     retention_case("retention_vgnd_drift", vgnd_end=0.158)
     retention_case("retention_release_high", release_high=True)
+    retention_case("retention_late_request", request_after=19.9, late=1)
+    order = s.run_words(16)
+    retention_case("retention_fixed_schedule", request_after=19.9, late=1,
+                   words=order[1:] + order[-1:])
     return 0
 
 

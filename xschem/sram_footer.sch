@@ -6,7 +6,7 @@ S {}
 E {}
 T {sram_footer  Sleep switch and diode clamp on VGND} 0 -420 0 0 0.4 0.4 {}
 T {MNSW 60/0.13 in 30 fingers: about 16 ohm at ss 1.08 V 70 C, so a row read (16 cells, about 430 uA at ss) lifts VGND by 7 mV} 0 -380 0 0 0.2 0.2 {}
-T {MNCLAMP 0.15/4 diode: the cells keep VGND below about 0.15 V at ss 0 C whatever the clamp, which leaves 420 mV of hold margin against at most 155 mV needed, so the clamp is kept small to let VGND rise at the hot corners} 0 -355 0 0 0.2 0.2 {}
+T {MNCLAMP 0.15/4 diode: its channel carries 95% of the current off VGND at ss 0 C (143 mV there, 420 mV of hold margin against at most 155 mV needed); kept small so VGND rises at the hot corners} 0 -355 0 0 0.2 0.2 {}
 T {wire load: VGND strap from the array to the footer, 5 fF} 0 -330 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=VGND}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=RELEASE}

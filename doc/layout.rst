@@ -1,0 +1,79 @@
+..
+   ============================================================================
+   layout.rst  Drawn critical column
+   ============================================================================
+
+=======================
+Drawn critical column
+=======================
+
+1. Floorplan
+============
+
+The critical column is one column of the array with its precharge above, its
+mux leg below, and the slice's sense amplifier and write driver under the mux.
+It is drawn by ``layout/sram_column.tcl`` in Magic under the kit's ordinary
+logic rules, and ``make layout`` writes one GDS for each leaf and one for the
+column into build/layout. Every leaf passes the kit's DRC deck and LVS on its
+own, and so does the column (``signoff run signoff/column.toml``).
+
+.. image:: sram_critical_column.png
+   :width: 160px
+
+The cell sizes are given below (signoff's bounding-box figures, from the
+extracted layout).
+
+==================  ==============  ========================================
+Cell                Area (um2)      Note
+==================  ==============  ========================================
+sram_bitcell        10.6            5.00 x 1.20 um pitch (6.0 um2); the box
+                                    includes N-well that overlaps the
+                                    neighbours
+sram_precharge      11.8
+sram_colmux         22.6
+sram_sense_amp      131.3           10.00 x 13.10 um, serves four columns
+sram_write_driver   48.1            10.00 x 4.78 um
+sram_critical_column 489.4          11.15 x 43.89 um
+==================  ==============  ========================================
+
+2. Bitcell
+==========
+
+The cell is point-symmetric and 5.00 um wide by 1.20 um high. Contacts on its
+top and bottom edges are centred on the edge, so each pair of rows is mirrored
+about the edge it shares and the two rows use the same contacts. BL, BLB,
+VDDARRAY, VGND and VSS run vertically on Metal2, and the word line runs
+across the cell on Metal3. VGND is strapped on Metal3 at each edge. Each cell
+carries its own substrate tie on VSS and N-well tie on VDDARRAY, shared with
+the mirrored neighbour, so every cell stands alone in DRC (LU.b) and LVS.
+The storage nodes are labelled Q and QB on Metal1, so that benches can preset
+and probe them in the extraction.
+
+The pull-down sources are on VGND, which taps nothing. Only VSS ties the
+substrate, so VGND and VSS stay two nets in the extraction.
+
+3. Sense amplifier and write driver
+===================================
+
+The input pair of the StrongARM latch is drawn as a common centroid over two
+mirrored strips (X1 A TAIL B X2 and its image), each device in two fingers of
+0.5/0.26 um. The cross-coupled pairs are drawn ABBA with one 0.30 um finger
+in each strip, and the NMOS and PMOS gates share poly. Floating poly dummies
+stand at the row ends and between the halves of the input row. The reset
+devices sit at the ends of the PMOS row, so SN and SP differ slightly in
+wire length. The output latch's nodes Q and QN are labelled on Metal1, and
+SN and SP on Metal2.
+
+DL and DLB run on Metal2 through the full height of the sense amplifier and
+the write driver, which share their VSS rail and substrate tie by abutment.
+
+4. Checks
+=========
+
+``signoff run signoff/column.toml`` runs the kit's KLayout DRC deck and
+Magic's extraction with netgen on the column and each leaf. The project's own
+script (``scripts/rule_check.py``) also measures LU.b and the wide-metal
+spaces on the column's GDS (rows lu_b and wide_metal_space). The planted
+layout fault (``tests/faults/layout_bitline_contact.patch``) leaves out the
+bitcell's BLB via and must fail LVS. Antenna and density rules are not run,
+because signoff runs neither on these cells.

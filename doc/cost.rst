@@ -108,3 +108,35 @@ startup run 7 to 8. That is inside CI's 120 minutes but above the 30-minute
 aim, which needs fewer devices or iterations in the 64-word runs. The time
 limits in signoff/sram.toml are 90 minutes for the function bench, 40 for
 retention and 45 for startup.
+
+5. Bench tolerances
+===================
+
+The retention and startup benches need no edge timing finer than a few
+percent: the retention bench's wake time stands against 100 ns and its
+currents are averaged over the hold, and the startup bench prints wrong
+bits alone. Both decks therefore set ``.option trtol=7`` after signoff's
+``trtol=1``. The function and column benches, whose access times and splits
+are timing figures, keep ``trtol=1``. Each loosened bench was run at ss_cold
+beside a copy at ``trtol=1``, on the drawn leaves, with the runs started
+together on a fully loaded machine (about twelve ngspice runs on eight
+cores). The results are given in the following table.
+
+==========  ========  ===================  =============================  ==========
+Bench       trtol     Wall time (min)      Figures                        Wrong bits
+==========  ========  ===================  =============================  ==========
+retention   1         15.7                 wake 82.689 ns, 1.5002 nA      0
+retention   7         10.9                 wake 82.749 ns, 1.5002 nA      0
+startup     1         15.9                 VGND after entry -11.95 mV     0
+startup     7         12.9                 VGND after entry -11.46 mV     0
+==========  ========  ===================  =============================  ==========
+
+The runs were made with the commands below (pattern 0, 16 words), the
+reference in a copy of the project without the option.
+
+.. code-block:: sh
+
+   signoff sim signoff/sram.toml retention --corner ss_cold --at words=16 \
+       --at pattern=0 --samples 0 --out build/tol7/retention
+   signoff sim signoff/sram.toml startup --corner ss_cold --samples 0 \
+       --out build/tol7/startup

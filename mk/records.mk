@@ -2,17 +2,21 @@
 # records.mk  Long runs outside CI, recorded in doc/
 # ==============================================================================
 
-CORNERS   := tt,ss_cold,ff_hot,sf_cold,fs_hot
+# The typical corner's 64-word runs are CI's row function_tt.
+CORNERS   := ss_cold,ff_hot,sf_cold,fs_hot
 CROSSINGS := ss_cold_high,ss_hot,ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
 .PHONY: sweep crossings
 
-# Every word, both patterns, every corner; mismatch stays with the 16-word rows
+# Every word, both patterns, every other corner; mismatch stays with the
+# 16-word rows
 sweep: all
-	signoff sim signoff/sram.toml function --corner $(CORNERS) --at words=64 --at pattern=0,1 --samples 0
+	signoff sim signoff/sram.toml function --out $(BUILD)/sweep --corner $(CORNERS) \
+	    --at words=64 --at pattern=0,1 --samples 0
 
 # Each block's shortest bench at the crossings of the ranges
 crossings: all
-	signoff sim benches/crossings/column.toml column --corner $(CROSSINGS) --samples 0
-	signoff sim benches/crossings/sram.toml snm --corner $(CROSSINGS) --samples 0
-	signoff sim benches/crossings/sram.toml retention --corner $(CROSSINGS) --at words=16 --at pattern=0 --samples 0
+	signoff sim benches/crossings/column.toml column --out $(BUILD)/crossings/column --corner $(CROSSINGS) --samples 0
+	signoff sim benches/crossings/sram.toml snm --out $(BUILD)/crossings/snm --corner $(CROSSINGS) --samples 0
+	signoff sim benches/crossings/sram.toml retention --out $(BUILD)/crossings/retention \
+	    --corner $(CROSSINGS) --at words=16 --at pattern=0 --samples 0

@@ -6,7 +6,7 @@
 CORNERS   := ss_cold,ff_hot,sf_cold,fs_hot
 CROSSINGS := ss_cold_high,ss_hot,ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: sweep crossings
+.PHONY: sweep crossings weak-cell
 
 # Every word, both patterns, every other corner; mismatch stays with the
 # 16-word rows
@@ -16,7 +16,20 @@ sweep: all
 
 # Each block's shortest bench at the crossings of the ranges
 crossings: all
-	signoff sim benches/crossings/column.toml column --out $(BUILD)/crossings/column --corner $(CROSSINGS) --samples 0
+	signoff sim benches/crossings/column.toml column --out $(BUILD)/crossings/column \
+	    --corner $(CROSSINGS) --samples 0
 	signoff sim benches/crossings/sram.toml snm --out $(BUILD)/crossings/snm --corner $(CROSSINGS) --samples 0
 	signoff sim benches/crossings/sram.toml retention --out $(BUILD)/crossings/retention \
 	    --corner $(CROSSINGS) --at words=16 --at pattern=0 --samples 0
+
+# One cell weakened until it flips, in a copy of the project (build/weak)
+WEAK := $(BUILD)/weak
+
+weak-cell: all
+	rm -rf $(WEAK) && mkdir -p $(WEAK)/build
+	git ls-files | tar -cf - -T - | tar -xf - -C $(WEAK)
+	cp -r $(BUILD)/xschem $(BUILD)/drivers $(BUILD)/seq $(BUILD)/layout $(WEAK)/build/
+	cd $(WEAK) && patch -p1 < $(abspath tests/cases/weak_cell/weak_cell.patch)
+	cd $(WEAK) && signoff sim signoff/sram.toml snm --corner tt --samples 0
+	cd $(WEAK) && signoff sim signoff/sram.toml function --corner tt --at words=64 \
+	    --at pattern=1 --samples 0

@@ -242,3 +242,53 @@ rise to the retention bias from -30 mV, with a net charging current of
 0.26 nA, so it needs well over 0.3 ms to approach 142.5 mV. The bench's
 vgnd_settled_mv at ss_cold is therefore a point on that rise, not a settled
 value.
+
+13. The column rows were judged on the schematic
+================================================
+
+The first full run of signoff/column.toml failed both column rows with
+"sram_ctrl, sram_decoder, sram_footer ... has no layout yet", although the
+column itself was extracted. The column bench's drivers were listed as cells
+of the configuration, and a row of an analog configuration holds on the
+extraction only when every listed cell that its bench reaches is drawn.
+
+Fix: the control, decoder and footer are the bench's stimulus, not part of
+the drawn column, so the bench includes them as plain subcircuits
+(``build/drivers``, netlisted by xschem with ``top_is_subckt``), as the macro
+benches include the levels above the leaves. The configuration lists only the
+column and its five drawn leaves, which the bench also uses as loads.
+
+14. The rule bench measured no circuit
+======================================
+
+The rule bench first named its cell and read only the GDS, and signoff
+refused its figures because the command never read ``$SIGNOFF_NETLIST``.
+
+Fix: ``scripts/rule_check.py`` takes the cell to measure from the first
+subcircuit of the netlist that signoff extracted from the same layout
+(``--netlist $SIGNOFF_NETLIST``), and fails when the layout has no such cell.
+
+15. The weak cell flipped during its only read
+==============================================
+
+A copy of the macro with one cell weakened by a 200 kohm open in a pull-down
+source (read margin -64 mV in the snm bench at tt) read back correctly in
+the 16-word function run at tt. A probe of that cell showed why: it flipped
+during its read, about 0.2 ns after the word line rose, but SAE fired while
+BL was still 27 mV below BLB from the cell's old state, so DOUT was right.
+In a 16-word run each word is read once and its row is not accessed between
+its write and its read, so no later read sees the flipped cell.
+
+Fix: none to the bench. The 64-word run writes the cell's three row-mates
+after the cell and before its read, so their half-selects flip it and the
+read finds it (doc/records.rst).
+
+16. Options inside a deck's branch are not applied
+==================================================
+
+A per-branch ``.option trtol=7`` inside the function deck's ``.if (run_words
+== 64)`` block was not applied: a scratch deck with trtol=7 in the ``.if``
+branch and trtol=1 in the ``.else`` branch ran with trtol=1 whichever branch
+its condition chose. Deck options therefore hold
+for the whole bench, so a looser tolerance can only be given to a bench whose
+every figure allows it (doc/cost.rst).

@@ -30,29 +30,12 @@ OPS = ([("W", 0, 0), ("R", 0, None)]
 
 
 def accesses(wave):
-    """Every access the control registers, as (edge_ns, kind, row, data)."""
+    """Every access the control registers, as (edge_ns, kind, row, bit 0 of the data)."""
     found = []
-    for edge in wave.crossings("clk", direction=1):
-        sample = edge - m.SAMPLE_BEFORE_NS
-        if sample < wave.time[0]:
-            continue
-        enable = wave.level("ce", sample)
-        if enable is None:
-            raise m.BenchError(f"ce between levels at {sample:.2f} ns")
-        if not enable:
-            continue
-        write = wave.level("we", sample)
-        if write is None:
-            raise m.BenchError(f"we between levels at {sample:.2f} ns")
-        address = m.bus(wave, "a", 6, sample)
-        if address % s.GROUPS != GROUP:
-            raise m.BenchError(f"access at {edge:.2f} ns to column group {address % s.GROUPS}")
-        data = None
-        if write:
-            data = wave.level("din0", sample)
-            if data is None:
-                raise m.BenchError(f"din0 between levels at {sample:.2f} ns")
-        found.append((edge, "W" if write else "R", address // s.GROUPS, data))
+    for edge, kind, word, data in m.accesses(wave, ready=False):
+        if word % s.GROUPS != GROUP:
+            raise m.BenchError(f"access at {edge:.2f} ns to column group {word % s.GROUPS}")
+        found.append((edge, kind, word // s.GROUPS, None if data is None else data & 1))
     return found
 
 

@@ -135,8 +135,10 @@ def bus(wave, prefix, width, time_ns):
     return value
 
 
-def accesses(wave):
-    """Every access the macro registers, as (edge_ns, kind, word, data)."""
+def accesses(wave, ready=True):
+    """Every access the macro registers, as (edge_ns, kind, word, data).
+
+    With ready, an access while ready is low fails the run."""
     found = []
     for edge in wave.crossings("clk", direction=1):
         sample = edge - SAMPLE_BEFORE_NS
@@ -147,7 +149,7 @@ def accesses(wave):
             raise BenchError(f"ce between levels at {sample:.2f} ns")
         if not enable:
             continue
-        if wave.level("ready", sample) != 1:
+        if ready and wave.level("ready", sample) != 1:
             raise BenchError(f"access at {edge:.2f} ns while ready is low")
         write = wave.level("we", sample)
         if write is None:

@@ -51,7 +51,23 @@ startup     VDDARRAY, VDD and the drivers ramp from zero in 200 ns with rst_n   
 snm         Read butterfly of one cell with WL, BL and BLB at the supply, each  read_snm_mv
             storage node forced in turn. The signed margin is the smaller
             lobe, negative when a lobe closes.
+column      The extracted critical column (signoff/column.toml), driven by      errors, split_mv,
+            sram_ctrl and sram_decoder from the same host as above. Every cell  access_ns
+            starts at 1. Row 0, beside the precharge, is written 0 and read
+            with the other fifteen at 1, the fifteen are written 0, and row 0
+            is written 1 and read with them at 0, then row 8 is read.
 ==========  ==================================================================  =========================
+
+The column bench loads each word line with fifteen more pairs of access
+gates and fifteen cells' wire (28.2 fF, from the extracted column), DL and
+DLB with the three idle mux legs of the slice and their precharge, DOUT with
+an sg13g2_inv_1, and the control's outputs with the rest of the macro's
+precharge, mux, sense amplifier and write driver inputs. The control, decoder
+and footer are included as plain subcircuits from build/drivers, because
+there they only drive the drawn column. ``benches/colcheck.py`` prints the
+wrong bits, the smallest data-line split toward the right value at the
+moment SAE crosses half supply (negative when it points the wrong way), and
+the access time.
 
 The retention host is built from kit cells on the drivers' supply and is held
 in reset through the hold. An sg13g2_dfrbpq_1 registers ready and drives ce.
@@ -87,7 +103,8 @@ trapezoidal integration (doc/design_notes.rst).
 3. Tests
 ========
 
-The judges are tested in tests/ on cases in tests/cases/ (memcheck, snm).
+The judges are tested in tests/ on cases in tests/cases/ (memcheck, snm,
+colcheck, and the layout-rule script's small layouts in rules).
 Each case has a known answer. A wrong bit, a missing read, a slow read in
 either order, a garbled or missing waveform, RELEASE left high, VGND off its
 DC value and a host whose reads leave the run's word order must each be

@@ -114,8 +114,8 @@ retention and 45 for startup.
 
 The retention and startup benches need no edge timing finer than a few
 percent: the retention bench's wake time stands against 100 ns and its
-currents are averaged over the hold, and the startup bench prints wrong
-bits alone. Both decks therefore set ``.option trtol=7`` after signoff's
+currents are averaged over the hold, and the startup bench's only gated
+figure is the wrong bits. Both decks therefore set ``.option trtol=7`` after signoff's
 ``trtol=1``. The function and column benches, whose access times and splits
 are timing figures, keep ``trtol=1``. Each loosened bench was run at ss_cold
 beside a copy at ``trtol=1``, on the drawn leaves, with the runs started

@@ -57,8 +57,8 @@ clock stopped.
 =======================================================
 
 The plan sized the clamp so that the fresh hold margin at ss, 1.08 V, 0 C
-falls to about 240 mV. At that corner every small clamp left VGND between
-142.5 and 151.0 mV, the 0.15/4 um clamp gave a lower VGND than the 0.15/1 um
+falls to about 240 mV. At that corner every 0.15 um wide clamp tried left
+VGND between 142.5 and 151.0 mV, the 0.15/4 um clamp gave a lower VGND than the 0.15/1 um
 one, and narrowing the sleep switch to 0.15 um moved VGND by 1 mV. This was
 first taken to mean that the cells' own paths to VSS hold VGND whatever the
 clamp.
@@ -279,9 +279,9 @@ BL was still 27 mV below BLB from the cell's old state, so DOUT was right.
 In a 16-word run each word is read once and its row is not accessed between
 its write and its read, so no later read sees the flipped cell.
 
-Fix: none to the bench. The 64-word run writes the cell's three row-mates
-after the cell and before its read, so their half-selects flip it and the
-read finds it (doc/records.rst).
+Fix: none to the bench. The 64-word run accesses the cell's row three times
+between its write and its read (it writes word 23 and reads words 20 and
+21), so those half-selects flip it and the read finds it (doc/records.rst).
 
 16. Options inside a deck's branch are not applied
 ==================================================

@@ -79,8 +79,9 @@ marked *not run yet* belongs to a part that is still on the pending list
      - Each run preloads the complement, then writes word w and reads a word
        whose row-mates are already written (w - 4 for 64 words), and reads
        the last words at the end.
-     - The function bench. The run on a copy with one weakened pull-down is
-       not run yet.
+     - The function bench. A copy with one pull-down source behind a
+       resistive open, run at tt with all 64 words, reports the flip
+       (finding 13 below).
    * - 7
      - The retention bench could pass with a lost read (DOUT already equal to
        the first word), with RELEASE left high by a missed sequencer node, or
@@ -137,3 +138,86 @@ was checked against the benches as built.
      - tests/test_memcheck.py (the 16-word order must hold both values and
        change DOUT between reads) and the function and retention benches at
        every corner.
+
+3. Review of the column and model plans
+=======================================
+
+A later reading of the column and model plans found the cases below. The
+numbers are the review's own. Findings 10, 11 and 12 (the sequencer's ready
+rule, faults on schematic blocks, the MPFP at the 1e-9 bias) belong to the
+model and sequencer, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A minimum-width pull-down still leaves a cell ratio of 1.23 against
+       the 0.15/0.16 um access device, so a copy meant to show the function
+       bench catching a flip reports 0 errors.
+     - medium
+     - The copy is weakened by a resistive open in one pull-down's source
+       until the snm bench gives it a negative read margin, which is
+       recorded before the function run.
+     - A copy with one cell's pull-down source behind a 200 kohm open (read
+       margin -64.4 mV at tt). The 64-word function run at tt reports the
+       flip as 1 wrong bit, and the 16-word run misses it (doc/records.rst,
+       design note 15).
+   * - 14
+     - With one cell on the word line and one mux leg on the data lines, the
+       column bench's word line rises faster and DL and DLB carry less
+       capacitance than in the macro, which overstates the split at SAE.
+     - medium
+     - The column bench loads every word line with fifteen more pairs of
+       access gates and the wire of fifteen cells, DL and DLB with the three
+       idle mux legs and their precharge, and the control's outputs with the
+       rest of the macro's precharge, mux, sense amplifier and write driver
+       inputs.
+     - Rows column_function and column_mismatch of signoff/column.toml on
+       the extracted column. The smallest split at SAE was 298 mV over five
+       mismatch samples at ss_cold.
+
+4. Repairs after the first cut
+==============================
+
+A reading of the first cut found the cases below, each repaired and covered
+as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 30 34
+
+   * - Case
+     - Fix
+     - Covered by
+   * - The design notes said the cells hold VGND whatever the clamp, but
+       the footer is the only DC path off VGND.
+     - The notes and the MPFP estimate give the currents into and out of
+       VGND, and VGND against clamp size.
+     - Split runs at ss_cold, tt and ff_hot (design note 4, MPFP estimate
+       Section 6). The clamp's channel carries 95.5% of the current at
+       ss_cold.
+   * - With pd_req 19.9 ns after an edge at ss_cold the retention host read
+       word 4 first and never read word 0.
+     - The host counts its own reads with kit flip-flops.
+     - Retention runs at pd_req 0.1, 10 and 19.9 ns after an edge (design
+       note 11), and the judge's word-order guard with its test cases.
+   * - VGND went to -19.5 mV at ss_cold after power-down entry.
+     - None needed. The sleep switch's gate-drain overlap couples RELEASE's
+       fall into VGND.
+     - Runs on copies of the startup deck (design note 12).
+   * - CI took 46 to 55 minutes against an aim of 30, before the column was
+       added.
+     - The retention and startup benches run at the default truncation
+       tolerance, checked against trtol=1 (doc/cost.rst Section 5), and the
+       two configurations run side by side (``make -j2 -O signoff``).
+     - The CI run on a clean clone recorded in doc/cost.rst Section 6.
+   * - The README's test command signed off the macro alone.
+     - It runs ``make -j2 -O signoff``, which signs off every configuration
+       in signoff/.
+     - .ci/run, which runs the README's test command.

@@ -20,7 +20,8 @@ snap internal
 proc um {value} { format %.3fum $value }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+               [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -296,16 +297,6 @@ gds write $out/sram_colmux.gds
 # Drawing primitives
 # ------------------------------------------------------------------------------
 
-proc sense_write_rect {layer x1 y1 x2 y2} {
-    set left   [expr {min($x1, $x2)}]
-    set right  [expr {max($x1, $x2)}]
-    set bottom [expr {min($y1, $y2)}]
-    set top    [expr {max($y1, $y2)}]
-    box values [format %.3fum $left] [format %.3fum $bottom] \
-               [format %.3fum $right] [format %.3fum $top]
-    paint $layer
-}
-
 # Horizontal wire that overhangs its end points enough to cover the
 # vertical wires it meets
 proc sense_write_hwire {layer y x1 x2 {width 0.26}} {
@@ -313,26 +304,26 @@ proc sense_write_hwire {layer y x1 x2 {width 0.26}} {
     set over [expr {$layer eq "metal1" ? 0.08 : 0.105}]
     set left  [expr {min($x1, $x2) - $over}]
     set right [expr {max($x1, $x2) + $over}]
-    sense_write_rect $layer $left [expr {$y - $half}] $right [expr {$y + $half}]
+    rect $layer $left [expr {$y - $half}] $right [expr {$y + $half}]
 }
 
 proc sense_write_vwire {layer x y1 y2 {width 0.16}} {
     set half [expr {$width / 2.0}]
-    sense_write_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 proc sense_write_pad {layer x y size} {
     set half [expr {$size / 2.0}]
-    sense_write_rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
                             [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Via1 with Metal1 and Metal2 landing pads
 proc sense_write_via {x y {pad 0.26}} {
     set half [expr {$pad / 2.0}]
-    sense_write_rect metal1 [expr {$x - 0.155}] [expr {$y - $half}] \
+    rect metal1 [expr {$x - 0.155}] [expr {$y - $half}] \
                             [expr {$x + 0.155}] [expr {$y + $half}]
-    sense_write_rect metal2 [expr {$x - 0.105}] [expr {$y - 0.155}] \
+    rect metal2 [expr {$x - 0.105}] [expr {$y - 0.155}] \
                             [expr {$x + 0.105}] [expr {$y + 0.155}]
     sense_write_pad via1   $x $y 0.20
 }
@@ -340,7 +331,7 @@ proc sense_write_via {x y {pad 0.26}} {
 # Poly contact on a 0.30 um poly pad
 proc sense_write_polycontact {x y} {
     sense_write_pad poly    $x $y 0.30
-    sense_write_rect metal1 [expr {$x - 0.15}] [expr {$y - 0.13}] \
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.13}] \
                             [expr {$x + 0.15}] [expr {$y + 0.13}]
     sense_write_pad pc      $x $y 0.16
 }
@@ -424,21 +415,21 @@ proc sense_write_strip {type x0 y anchor items {gap 0.11}} {
                     set tail [expr {[lindex $right 0] eq "g" ? $gap : 0.07}]
                     set centre [expr {$x + $lead + 0.08}]
                     lassign [sense_write_span $anchor $y $height] low high
-                    sense_write_rect $diffusion [expr {$centre - 0.15}] $low \
+                    rect $diffusion [expr {$centre - 0.15}] $low \
                         [expr {$centre + 0.15}] $high
                     if {[lindex $left 0] eq "g"} {
                         lassign [sense_write_span $anchor $y [lindex $left 2]] link_low link_high
-                        sense_write_rect $diffusion $x $link_low [expr {$centre - 0.15}] $link_high
+                        rect $diffusion $x $link_low [expr {$centre - 0.15}] $link_high
                     }
                     set x [expr {$centre + 0.08 + $tail}]
                     if {[lindex $right 0] eq "g"} {
                         lassign [sense_write_span $anchor $y [lindex $right 2]] link_low link_high
-                        sense_write_rect $diffusion [expr {$centre + 0.15}] $link_low $x $link_high
+                        rect $diffusion [expr {$centre + 0.15}] $link_low $x $link_high
                     }
-                    sense_write_rect $contact [expr {$centre - 0.08}] \
+                    rect $contact [expr {$centre - 0.08}] \
                         [expr {$low + 0.07}] [expr {$centre + 0.08}] \
                         [expr {$high - 0.07}]
-                    sense_write_rect metal1 [expr {$centre - 0.08}] \
+                    rect metal1 [expr {$centre - 0.08}] \
                         [expr {$low + 0.02}] [expr {$centre + 0.08}] \
                         [expr {$high - 0.02}]
                     lappend result [list c $centre $low $high]
@@ -448,7 +439,7 @@ proc sense_write_strip {type x0 y anchor items {gap 0.11}} {
                 set span [expr {$kind eq "s" ? 0.20 : 0.16 + 2 * $gap}]
                 set width [expr {min([lindex $before 2], [lindex $after 2])}]
                 lassign [sense_write_span $anchor $y $width] low high
-                sense_write_rect $diffusion $x $low [expr {$x + $span}] $high
+                rect $diffusion $x $low [expr {$x + $span}] $high
                 if {$kind eq "d"} {
                     lappend result [list d [expr {$x + $span / 2.0}] $low $high]
                 }
@@ -458,9 +449,9 @@ proc sense_write_strip {type x0 y anchor items {gap 0.11}} {
                 lassign $item kind length width
                 lassign [sense_write_span $anchor $y $width] low high
                 set right [expr {$x + $length}]
-                sense_write_rect $gate $x $low $right $high
-                sense_write_rect poly $x [expr {$low - 0.18}] $right $low
-                sense_write_rect poly $x $high $right [expr {$high + 0.18}]
+                rect $gate $x $low $right $high
+                rect poly $x [expr {$low - 0.18}] $right $low
+                rect poly $x $high $right [expr {$high + 0.18}]
                 lappend result [list g [expr {($x + $right) / 2.0}] $low $high $length]
                 set x $right
             }
@@ -474,9 +465,9 @@ proc sense_write_gate_to {entry y} {
     lassign $entry kind x low high length
     set half [expr {$length / 2.0}]
     if {$y < $low} {
-        sense_write_rect poly [expr {$x - $half}] $y [expr {$x + $half}] $low
+        rect poly [expr {$x - $half}] $y [expr {$x + $half}] $low
     } else {
-        sense_write_rect poly [expr {$x - $half}] $high [expr {$x + $half}] $y
+        rect poly [expr {$x - $half}] $high [expr {$x + $half}] $y
     }
 }
 
@@ -530,10 +521,10 @@ proc sense_write_rail {net edge y_edge} {
     }
     set sign [expr {$edge eq "bottom" ? 1 : -1}]
     set rail_end [expr {$y_edge + $sign * $rail}]
-    sense_write_rect metal1 0 $y_edge $width $rail_end
-    sense_write_rect $diffusion 0.30 [expr {$y_edge + $sign * $tie_low}] \
+    rect metal1 0 $y_edge $width $rail_end
+    rect $diffusion 0.30 [expr {$y_edge + $sign * $tie_low}] \
         [expr {$width - 0.30}] [expr {$y_edge + $sign * $tie_high}]
-    sense_write_rect $contact 0.37 [expr {$y_edge + $sign * $cut_low}] \
+    rect $contact 0.37 [expr {$y_edge + $sign * $cut_low}] \
         [expr {$width - 0.37}] [expr {$y_edge + $sign * ($cut_low + 0.16)}]
     sense_write_label $net metal1 0 [expr {min($y_edge, $rail_end)}] \
         $width [expr {max($y_edge, $rail_end)}]
@@ -551,7 +542,7 @@ proc sense_write_data_lines {height} {
 # Metal2 pin from the left edge to a via at x
 proc sense_write_side_pin {name y} {
     sense_write_via [sense_write_value pin_x] $y
-    sense_write_rect metal2 0 [expr {$y - 0.115}] \
+    rect metal2 0 [expr {$y - 0.115}] \
         [expr {[sense_write_value pin_x] + 0.105}] [expr {$y + 0.115}]
     sense_write_label $name metal2 0 [expr {$y - 0.115}] \
         [sense_write_value pin_x] [expr {$y + 0.115}]
@@ -572,7 +563,7 @@ proc sense_write_draw_write_driver {} {
     # rails and well
     sense_write_rail VDD bottom 0
     sense_write_rail VSS top $height
-    sense_write_rect nwell 0 0 [sense_write_value width] 1.79
+    rect nwell 0 0 [sense_write_value width] 1.79
 
     # input inverter
     set pmos [sense_write_strip p 0.45 0.88 bottom {c {g 0.13 0.60} c}]
@@ -585,7 +576,7 @@ proc sense_write_draw_write_driver {} {
 
     # DIN contact left of the gate, in the gap between the devices
     set gate_x [sense_write_x $nmos 1]
-    sense_write_rect poly 0.45 [expr {$din_y - 0.15}] $gate_x [expr {$din_y + 0.15}]
+    rect poly 0.45 [expr {$din_y - 0.15}] $gate_x [expr {$din_y + 0.15}]
     sense_write_polycontact 0.60 $din_y
     sense_write_via 0.60 $din_y
     sense_write_pad metal1 0.60 $din_y 0.31
@@ -605,7 +596,7 @@ proc sense_write_draw_write_driver {} {
     set bar_low [expr {$wen_y - 0.15}]
     sense_write_gate_to $gate_wen_left $bar_low
     sense_write_gate_to $gate_wen_right $bar_low
-    sense_write_rect poly [expr {[lindex $gate_wen_left 1] - 0.065}] $bar_low \
+    rect poly [expr {[lindex $gate_wen_left 1] - 0.065}] $bar_low \
         [expr {[lindex $gate_wen_right 1] + 0.065}] [expr {$wen_y + 0.15}]
     sense_write_polycontact [lindex $vss_contact 1] $wen_y
     sense_write_hwire metal1 $wen_y [sense_write_value pin_x] [lindex $vss_contact 1]
@@ -633,7 +624,7 @@ proc sense_write_draw_write_driver {} {
 # Vertical poly dummy of length L between y1 and y2, centred on x
 proc sense_write_dummy {x length y1 y2} {
     set half [expr {$length / 2.0}]
-    sense_write_rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # Metal2 strap between two vias on one column. Its Metal1 pads are 0.30
@@ -675,14 +666,14 @@ proc sense_write_draw_sense_amp {} {
 
     # rails, ties and well
     sense_write_rail VSS bottom 0
-    sense_write_rect metal1 0 [expr {$rail_y - 0.25}] $width [expr {$rail_y + 0.25}]
-    sense_write_rect nsd 0.30 [expr {$rail_y - 0.15}] [expr {$width - 0.30}] [expr {$rail_y + 0.15}]
-    sense_write_rect nsc 0.37 [expr {$rail_y - 0.08}] [expr {$width - 0.37}] [expr {$rail_y + 0.08}]
-    sense_write_rect nwell 0 [expr {$cross_n_y + 0.61}] $width [expr {$out_p_y + 1.51}]
-    sense_write_rect metal1 0 [expr {$vss_top_y - 0.25}] $width [expr {$vss_top_y + 0.25}]
-    sense_write_rect psd 0.30 [expr {$vss_top_y - 0.15}] [expr {$width - 0.30}] [expr {$vss_top_y + 0.15}]
-    sense_write_rect psc 0.37 [expr {$vss_top_y - 0.08}] [expr {$width - 0.37}] [expr {$vss_top_y + 0.08}]
-    sense_write_rect metal1 0 [expr {$height - 0.46}] $width $height
+    rect metal1 0 [expr {$rail_y - 0.25}] $width [expr {$rail_y + 0.25}]
+    rect nsd 0.30 [expr {$rail_y - 0.15}] [expr {$width - 0.30}] [expr {$rail_y + 0.15}]
+    rect nsc 0.37 [expr {$rail_y - 0.08}] [expr {$width - 0.37}] [expr {$rail_y + 0.08}]
+    rect nwell 0 [expr {$cross_n_y + 0.61}] $width [expr {$out_p_y + 1.51}]
+    rect metal1 0 [expr {$vss_top_y - 0.25}] $width [expr {$vss_top_y + 0.25}]
+    rect psd 0.30 [expr {$vss_top_y - 0.15}] [expr {$width - 0.30}] [expr {$vss_top_y + 0.15}]
+    rect psc 0.37 [expr {$vss_top_y - 0.08}] [expr {$width - 0.37}] [expr {$vss_top_y + 0.08}]
+    rect metal1 0 [expr {$height - 0.46}] $width $height
     sense_write_label VDD metal1 0 [expr {$height - 0.46}] $width $height
 
     # inner rails strapped on Metal2 between DL and DLB
@@ -702,11 +693,11 @@ proc sense_write_draw_sense_amp {} {
     set centre [lindex $tail_net 1]
     sense_write_gate_to $tail_gate_left [expr {$sae_y - 0.15}]
     sense_write_gate_to $tail_gate_right [expr {$sae_y - 0.15}]
-    sense_write_rect poly [expr {[lindex $tail_gate_left 1] - 0.065}] [expr {$sae_y - 0.15}] \
+    rect poly [expr {[lindex $tail_gate_left 1] - 0.065}] [expr {$sae_y - 0.15}] \
         [expr {[lindex $tail_gate_right 1] + 0.065}] [expr {$sae_y + 0.15}]
     sense_write_polycontact $centre $sae_y
     sense_write_via $centre $sae_y
-    sense_write_rect metal1 [expr {$centre - 0.18}] [expr {$sae_y - 0.13}] \
+    rect metal1 [expr {$centre - 0.18}] [expr {$sae_y - 0.13}] \
                             [expr {$centre + 0.18}] [expr {$sae_y + 0.13}]
     sense_write_via $centre $tail_net_y
 
@@ -771,7 +762,7 @@ proc sense_write_draw_sense_amp {} {
         set bar_right [expr {[lindex $strip 3 1] + 0.065}]
         sense_write_gate_to [lindex $strip 1] [expr {$sn_y - 0.15}]
         sense_write_gate_to [lindex $strip 3] [expr {$sn_y - 0.15}]
-        sense_write_rect poly $bar_left [expr {$sn_y - 0.15}] $bar_right [expr {$sn_y + 0.15}]
+        rect poly $bar_left [expr {$sn_y - 0.15}] $bar_right [expr {$sn_y + 0.15}]
         set x [lindex $strip 2 1]
         sense_write_polycontact $x $sn_y
         sense_write_via $x $sn_y
@@ -779,7 +770,7 @@ proc sense_write_draw_sense_amp {} {
         sense_write_vwire metal2 $x $sae_y $sn_y 0.21
         sense_write_contact_to [lindex $strip 2] $rail_y
     }
-    sense_write_rect metal2 0 [expr {$sae_y - 0.115}] \
+    rect metal2 0 [expr {$sae_y - 0.115}] \
         [expr {[lindex $reset_right 2 1] + 0.105}] [expr {$sae_y + 0.115}]
     sense_write_label SAE metal2 0 [expr {$sae_y - 0.115}] 0.60 [expr {$sae_y + 0.115}]
 
@@ -927,7 +918,7 @@ proc sense_write_draw_sense_amp {} {
     # DOUT pin above the NMOS row
     set dout_x [lindex $n(dout) 1]
     set dout_y [sense_write_middle $n(dout)]
-    sense_write_rect metal2 0 [expr {$dout_y - 0.115}] \
+    rect metal2 0 [expr {$dout_y - 0.115}] \
         [expr {$dout_x + 0.105}] [expr {$dout_y + 0.115}]
     sense_write_label DOUT metal2 0 [expr {$dout_y - 0.115}] $dout_x [expr {$dout_y + 0.115}]
 

@@ -24,8 +24,8 @@ EXTRA_SLICES = 3
 WL_WIRE_FF = 28.2   # 15 cells at 1.68 fF (extracted column) and 3 fF to the decoder
 DL_WIRE_FF = 3.0    # data lines across the three idle mux legs
 
-SAVED = ("v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(din0) v(dout) "
-         "v(sae) v(dl) v(dlb)")
+SAVED = ("v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(din0) v(din1) v(din2) "
+         "v(din3) v(dout) v(sae) v(dl) v(dlb)")
 
 
 def input_changes():
@@ -96,8 +96,8 @@ def column_deck():
     last_edge = c.FIRST_ACCESS_EDGE + len(c.OPS)
     edges = [s.edge_ns(k) for k in range(last_edge + 1)]
     changes = input_changes()
-    out = [g.banner("column.sp", "column bench of the drawn critical column").replace(
-        "scripts/gen_benches.py", "scripts/gen_column_bench.py")]
+    out = [g.banner("column.sp", "column bench of the drawn critical column",
+                    "scripts/gen_column_bench.py")]
     out.append("""* control, decoder and footer, as their schematics
 .include build/drivers/sram_ctrl.spice
 .include build/drivers/sram_decoder.spice

@@ -109,10 +109,12 @@ def dbu(layout, microns):
 # ------------------------------------------------------------------------------
 
 def circle(radius):
-    """Polygon whose sides touch the circle, so that no point within the radius is missed."""
-    outer = radius / math.cos(math.pi / CIRCLE_POINTS)
-    points = [db.Point(int(round(outer * math.cos(2 * math.pi * (k + 0.5) / CIRCLE_POINTS))),
-                       int(round(outer * math.sin(2 * math.pi * (k + 0.5) / CIRCLE_POINTS))))
+    """Polygon with its corners on the circle, so that its reach never exceeds the radius.
+
+    A point up to 0.12% inside the radius (0.024 um at 20 um), midway between
+    two corners, is then counted as out of reach."""
+    points = [db.Point(int(round(radius * math.cos(2 * math.pi * (k + 0.5) / CIRCLE_POINTS))),
+                       int(round(radius * math.sin(2 * math.pi * (k + 0.5) / CIRCLE_POINTS))))
               for k in range(CIRCLE_POINTS)]
     return db.Polygon(points)
 
@@ -137,6 +139,8 @@ def lu_b(layout, top):
 
 def wide_space(layout, top):
     """Edge pairs closer than the least space beside a wide line over a long run."""
+    if region(layout, top, METALS["Metal1"]).is_empty():
+        raise RuleError("no Metal1 in the layout")
     count = 0
     for name, _, width, run, space in WIDE_SPACES:
         metal = region(layout, top, METALS[name])

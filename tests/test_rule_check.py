@@ -109,3 +109,15 @@ def test_layout_without_active_fails(tmp_path):
     assert code != 0
     assert "Activ" in stderr
     assert not figures
+
+
+def test_layout_without_metal_fails(tmp_path):
+    subprocess.run([klayout_python(), "-c",
+                    "import klayout.db as db, sys\n"
+                    "layout = db.Layout(); cell = layout.create_cell('TOP')\n"
+                    "cell.shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, 1, 1))\n"
+                    "layout.write(sys.argv[1])", str(tmp_path / "active.gds")], check=True)
+    code, figures, stderr = run(tmp_path / "active.gds")
+    assert code != 0
+    assert "Metal1" in stderr
+    assert not figures

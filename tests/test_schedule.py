@@ -60,13 +60,40 @@ def test_other_word_counts_fail():
         s.run_words(32)
 
 
+CELL_LOGIC = {
+    "sg13g2_xor2_1": lambda a, b: a ^ b,
+    "sg13g2_and2_1": lambda a, b: a & b,
+    "sg13g2_buf_1": lambda a: a,
+}
+
+
+def clock_counter(netlist, edges):
+    """Addresses on a0..a5 after each of edges rising edges with host_ce high."""
+    flops, gates = {}, []
+    for line in netlist.splitlines():
+        name, *nodes, cell = line.split()
+        if cell == "sg13g2_dfrbpq_1":
+            q, clk, d, reset, _, _ = nodes
+            flops[q] = d
+        else:
+            output, *inputs = nodes[:-2]
+            gates.append((output, inputs, CELL_LOGIC[cell]))
+    state = {q: 0 for q in flops}
+    addresses = []
+    for _ in range(edges):
+        values = dict(state, host_ce=1)
+        for _ in gates:
+            for output, inputs, logic in gates:
+                if all(node in values for node in inputs):
+                    values[output] = logic(*(values[node] for node in inputs))
+        addresses.append(sum(values[f"a{bit}"] << bit for bit in range(6)))
+        state = {q: values[d] for q, d in flops.items()}
+    return addresses
+
+
 @pytest.mark.parametrize("words", [16, 64])
 def test_host_counter_reads_the_run_in_order(words):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
     import gen_benches
     order = s.run_words(words)
-    width, taps = gen_benches.counter_taps(order)
-    for count, word in enumerate(order):
-        address = sum(((count >> tap) & 1) << bit for bit, tap in enumerate(taps))
-        assert address == word
-    assert 2 ** width == len(order)
+    assert clock_counter(gen_benches.host_counter(order), len(order)) == order

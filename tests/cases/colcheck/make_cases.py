@@ -23,7 +23,8 @@ spec.loader.exec_module(memcheck_cases)
 Trace = memcheck_cases.Trace
 
 VDD = 1.2
-SIGNALS = ["clk", "ce", "we"] + [f"a{bit}" for bit in range(6)] + ["din0", "dout", "sae", "dl", "dlb"]
+SIGNALS = (["clk", "ce", "we"] + [f"a{bit}" for bit in range(6)] + [f"din{bit}" for bit in range(4)]
+           + ["dout", "sae", "dl", "dlb"])
 SPLIT_START_NS = 0.5
 SAE_NS = 1.2
 

@@ -47,6 +47,7 @@ def nmos_and_tie(cell, layout, distance):
     tie = 1.0 - distance
     box(cell, layout, ACTIV, tie - 0.5, 0.0, tie, 1.0)
     box(cell, layout, PSD, tie - 0.7, -0.2, tie + 0.2, 1.2)
+    box(cell, layout, METAL1, tie - 0.45, 0.1, tie - 0.05, 0.9)
 
 
 def lines(cell, layout, layer, width, space, run, narrow=0.2):
@@ -70,6 +71,7 @@ def build(name, cell, layout):
         box(cell, layout, ACTIV, 0.0, 0.0, 10.0, 1.0)
         box(cell, layout, ACTIV, -15.5, 0.0, -15.0, 1.0)
         box(cell, layout, PSD, -15.7, -0.2, -14.8, 1.2)
+        box(cell, layout, METAL1, -15.45, 0.1, -15.05, 0.9)
     elif name == "m1_wide_close":
         lines(cell, layout, METAL1, 0.31, 0.21, 1.1)
     elif name == "m1_wide_spaced":

@@ -123,10 +123,11 @@ that failed is on the pending list.
 On a fresh machine, the first command below simulates the whole macro at the
 typical corner (the function bench, both patterns, all 64 words) and prints
 its figures. The second is the test command, which builds everything from
-source, runs the unit tests and signs off every configuration in signoff/.
+source, runs the unit tests and signs off every configuration in signoff/
+(sram.toml and column.toml, side by side, by `make -j2 -O signoff`).
 
     $ make setup typical
-    $ make setup all && python3 -m pytest -q tests && signoff run signoff/sram.toml
+    $ make setup all && python3 -m pytest -q tests && make -j2 -O signoff
 
 CI (.ci/run) installs the packages, creates the xschem folder under HOME and
 runs the test command.

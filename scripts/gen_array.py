@@ -42,46 +42,43 @@ def word_lines():
     return [f"WL{r}" for r in range(ROWS)]
 
 
-def column():
-    ports = ["BL", "BLB", *word_lines(), "PRE_N", "SEL", "SEL_N", "DL", "DLB",
-             "VDDARRAY", "VDD", "VGND", "VSS"]
-    out = [HEADER.format(name="sram_column.spice",
-                         title="Sixteen cells, precharge and mux leg")]
-    out.append(wrap([".subckt", "sram_column", *ports]))
+def column_level(name, title, ports, periphery, note=""):
+    """Sixteen cells on one bitline pair, with the leaves below them."""
+    out = [HEADER.format(name=f"{name}.spice", title=title)]
+    if note:
+        out += [note, ""]
+    out.append(wrap([".subckt", name, *ports]))
     out.append("")
     out.append("* cells")
     for r in range(ROWS):
         out.append(f"xcell{r} BL BLB WL{r} VDDARRAY VGND VSS sram_bitcell")
     out.append("")
-    out.append("* precharge and mux leg")
-    out.append("xpre BL BLB PRE_N VDDARRAY sram_precharge")
-    out.append("xmux BL BLB DL DLB SEL SEL_N VDD VSS sram_colmux")
+    out += periphery
     out.append("")
-    out.append(".ends sram_column")
+    out.append(f".ends {name}")
     return "\n".join(out) + "\n"
+
+
+LEGS = ["xpre BL BLB PRE_N VDDARRAY sram_precharge",
+        "xmux BL BLB DL DLB SEL SEL_N VDD VSS sram_colmux"]
+
+
+def column():
+    ports = ["BL", "BLB", *word_lines(), "PRE_N", "SEL", "SEL_N", "DL", "DLB",
+             "VDDARRAY", "VDD", "VGND", "VSS"]
+    return column_level("sram_column", "Sixteen cells, precharge and mux leg", ports,
+                        ["* precharge and mux leg", *LEGS])
 
 
 def critical_column():
     ports = ["BL", "BLB", *word_lines(), "PRE_N", "SEL", "SEL_N", "DL", "DLB",
              "SAE", "WEN", "DIN", "DOUT", "VDDARRAY", "VDD", "VGND", "VSS"]
-    out = [HEADER.format(name="sram_critical_column.spice",
-                         title="Drawn column with sense amplifier and driver")]
-    out.append("* The layout's reference for LVS, so it carries no estimated wire loads.")
-    out.append("")
-    out.append(wrap([".subckt", "sram_critical_column", *ports]))
-    out.append("")
-    out.append("* cells")
-    for r in range(ROWS):
-        out.append(f"xcell{r} BL BLB WL{r} VDDARRAY VGND VSS sram_bitcell")
-    out.append("")
-    out.append("* precharge, mux leg, sense amplifier and write driver")
-    out.append("xpre BL BLB PRE_N VDDARRAY sram_precharge")
-    out.append("xmux BL BLB DL DLB SEL SEL_N VDD VSS sram_colmux")
-    out.append("xsa DL DLB SAE DOUT VDD VSS sram_sense_amp")
-    out.append("xwd DIN WEN DL DLB VDD VSS sram_write_driver")
-    out.append("")
-    out.append(".ends sram_critical_column")
-    return "\n".join(out) + "\n"
+    return column_level("sram_critical_column", "Drawn column with sense amplifier and driver",
+                        ports,
+                        ["* precharge, mux leg, sense amplifier and write driver", *LEGS,
+                         "xsa DL DLB SAE DOUT VDD VSS sram_sense_amp",
+                         "xwd DIN WEN DL DLB VDD VSS sram_write_driver"],
+                        "* The layout's reference for LVS, so it carries no estimated wire loads.")
 
 
 def macro():

@@ -99,25 +99,19 @@ def test_garbled_file_fails(tmp_path):
     assert not figures
 
 
-def test_layout_without_active_fails(tmp_path):
+def one_box(path, layer):
+    """A layout whose top cell holds one 1 um square on layer."""
     subprocess.run([klayout_python(), "-c",
                     "import klayout.db as db, sys\n"
                     "layout = db.Layout(); cell = layout.create_cell('TOP')\n"
-                    "cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 1, 1))\n"
-                    "layout.write(sys.argv[1])", str(tmp_path / "metal.gds")], check=True)
-    code, figures, stderr = run(tmp_path / "metal.gds")
-    assert code != 0
-    assert "Activ" in stderr
-    assert not figures
+                    f"cell.shapes(layout.layer({layer[0]}, {layer[1]})).insert(db.DBox(0, 0, 1, 1))\n"
+                    "layout.write(sys.argv[1])", str(path)], check=True)
+    return path
 
 
-def test_layout_without_metal_fails(tmp_path):
-    subprocess.run([klayout_python(), "-c",
-                    "import klayout.db as db, sys\n"
-                    "layout = db.Layout(); cell = layout.create_cell('TOP')\n"
-                    "cell.shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, 1, 1))\n"
-                    "layout.write(sys.argv[1])", str(tmp_path / "active.gds")], check=True)
-    code, figures, stderr = run(tmp_path / "active.gds")
+@pytest.mark.parametrize("layer, missing", [((8, 0), "Activ"), ((1, 0), "Metal1")])
+def test_layout_without_a_needed_layer_fails(tmp_path, layer, missing):
+    code, figures, stderr = run(one_box(tmp_path / "one.gds", layer))
     assert code != 0
-    assert "Metal1" in stderr
+    assert missing in stderr
     assert not figures

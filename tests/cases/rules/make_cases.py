@@ -56,46 +56,50 @@ def lines(cell, layout, layer, width, space, run, narrow=0.2):
     box(cell, layout, layer, width + space, 0.0, width + space + narrow, run)
 
 
+# name: layer, width of the wide line, space, parallel run (um)
+LINES = {
+    "m1_wide_close":  (METAL1, 0.31, 0.21, 1.1),
+    "m1_wide_spaced": (METAL1, 0.31, 0.22, 1.1),
+    "m1_narrow":      (METAL1, 0.29, 0.21, 1.1),
+    "m1_short_run":   (METAL1, 0.31, 0.21, 0.9),
+    "m2_wide_close":  (METAL2, 0.40, 0.23, 1.1),
+    "m2_not_wide":    (METAL2, 0.39, 0.23, 1.1),
+    "m5_wide_close":  (METAL5, 0.40, 0.23, 1.1),
+    "m1_10um_close":  (METAL1, 10.1, 0.59, 10.1),
+    "m1_10um_spaced": (METAL1, 10.1, 0.60, 10.1),
+    "m1_10um_short":  (METAL1, 10.1, 0.59, 9.9),
+}
+
+# TopMetal2's least width is 2 um, so its narrow neighbour is 2 um wide.
+TOP_LINES = {
+    "tm2_close":     (TOPMETAL2, 5.1, 4.9, 51.0),
+    "tm2_short_run": (TOPMETAL2, 5.1, 4.9, 49.0),
+}
+
+# name: far side of the N+ area from its tie (um)
+TIES = {"lu_b_under": 19.9, "lu_b_over": 20.1}
+
+
 def build(name, cell, layout):
-    if name == "clean":
-        nmos_and_tie(cell, layout, 5.0)
-        box(cell, layout, NWELL, 10.0, -1.0, 14.0, 3.0)
-        box(cell, layout, ACTIV, 11.0, 0.0, 12.0, 1.0)
-        lines(cell, layout, METAL1, 0.31, 0.22, 1.1)
-        lines(cell, layout, METAL2, 0.40, 0.24, 1.1)
-    elif name == "lu_b_under":
-        nmos_and_tie(cell, layout, 19.9)
-    elif name == "lu_b_over":
-        nmos_and_tie(cell, layout, 20.1)
+    if name in LINES:
+        nmos_and_tie(cell, layout, 2.0)
+        lines(cell, layout, *LINES[name])
+    elif name in TOP_LINES:
+        nmos_and_tie(cell, layout, 2.0)
+        lines(cell, layout, *TOP_LINES[name], narrow=2.0)
+    elif name in TIES:
+        nmos_and_tie(cell, layout, TIES[name])
     elif name == "lu_b_partly":
         box(cell, layout, ACTIV, 0.0, 0.0, 10.0, 1.0)
         box(cell, layout, ACTIV, -15.5, 0.0, -15.0, 1.0)
         box(cell, layout, PSD, -15.7, -0.2, -14.8, 1.2)
         box(cell, layout, METAL1, -15.45, 0.1, -15.05, 0.9)
-    elif name == "m1_wide_close":
-        lines(cell, layout, METAL1, 0.31, 0.21, 1.1)
-    elif name == "m1_wide_spaced":
+    elif name == "clean":
+        nmos_and_tie(cell, layout, 5.0)
+        box(cell, layout, NWELL, 10.0, -1.0, 14.0, 3.0)
+        box(cell, layout, ACTIV, 11.0, 0.0, 12.0, 1.0)
         lines(cell, layout, METAL1, 0.31, 0.22, 1.1)
-    elif name == "m1_narrow":
-        lines(cell, layout, METAL1, 0.29, 0.21, 1.1)
-    elif name == "m1_short_run":
-        lines(cell, layout, METAL1, 0.31, 0.21, 0.9)
-    elif name == "m2_wide_close":
-        lines(cell, layout, METAL2, 0.40, 0.23, 1.1)
-    elif name == "m2_not_wide":
-        lines(cell, layout, METAL2, 0.39, 0.23, 1.1)
-    elif name == "m5_wide_close":
-        lines(cell, layout, METAL5, 0.40, 0.23, 1.1)
-    elif name == "m1_10um_close":
-        lines(cell, layout, METAL1, 10.1, 0.59, 10.1)
-    elif name == "m1_10um_spaced":
-        lines(cell, layout, METAL1, 10.1, 0.60, 10.1)
-    elif name == "m1_10um_short":
-        lines(cell, layout, METAL1, 10.1, 0.59, 9.9)
-    elif name == "tm2_close":
-        lines(cell, layout, TOPMETAL2, 5.1, 4.9, 51.0, narrow=2.0)
-    elif name == "tm2_short_run":
-        lines(cell, layout, TOPMETAL2, 5.1, 4.9, 49.0, narrow=2.0)
+        lines(cell, layout, METAL2, 0.40, 0.24, 1.1)
     else:
         raise KeyError(name)
 
@@ -106,10 +110,7 @@ def main(argv):
     for name in CASES:
         layout = db.Layout()
         layout.dbu = 0.001
-        cell = layout.create_cell("TOP")
-        if not name.startswith("lu_b") and name != "clean":
-            nmos_and_tie(cell, layout, 2.0)
-        build(name, cell, layout)
+        build(name, layout.create_cell("TOP"), layout)
         layout.write(str(folder / f"{name}.gds"))
     return 0
 

@@ -112,12 +112,14 @@ retention and 45 for startup.
 5. Bench tolerances
 ===================
 
-The retention and startup benches need no edge timing finer than a few
-percent: the retention bench's wake time stands against 100 ns and its
-currents are averaged over the hold, and the startup bench's only gated
-figure is the wrong bits. Both decks therefore set ``.option trtol=7`` after signoff's
-``trtol=1``. The function and column benches, whose access times and splits
-are timing figures, keep ``trtol=1``. Each loosened bench was run at ss_cold
+The retention bench needs no edge timing finer than a few percent: its wake
+time stands against 100 ns and its currents are averaged over the hold. Its
+deck therefore sets ``.option trtol=7`` after signoff's ``trtol=1``. The
+function and column benches, whose access times and splits are timing
+figures, keep ``trtol=1``. The startup bench, whose only gated figure is the
+wrong bits, also runs at ``trtol=7``. It passed at ss_cold below, but in CI it
+stopped at sf_cold during the supply ramp, and with the drawn leaves it stops
+at one corner or more with every setting tried (design note 17). Each loosened bench was run at ss_cold
 beside a copy at ``trtol=1``, on the drawn leaves, with the runs started
 together on a fully loaded machine (about twelve ngspice runs on eight
 cores). The results are given in the following table.
@@ -140,3 +142,15 @@ reference in a copy of the project without the option.
        --at pattern=0 --samples 0 --out build/tol7/retention
    signoff sim signoff/sram.toml startup --corner ss_cold --samples 0 \
        --out build/tol7/startup
+
+6. Continuous integration on the drawn leaves
+=============================================
+
+``.ci/run`` was run on a clean clone of commit bf3241f with an empty HOME and
+a copy of shared/ beside it, on the eight cores with nothing else running.
+It took 2,916 s (48.6 minutes) from start to verdict. The column
+configuration (DRC, LVS, extraction, the column bench at five corners and
+five mismatch samples, the rule bench and the layout fault) ran beside the
+macro's and ended SIGNOFF PASS after about 9 minutes. The macro's spec check
+took 2,882 s, and its last runs were the startup bench's. That run failed at
+sf_cold (design note 17), and the startup row is now on the pending list.

@@ -292,3 +292,32 @@ branch and trtol=1 in the ``.else`` branch ran with trtol=1 whichever branch
 its condition chose. Deck options therefore hold
 for the whole bench, so a looser tolerance can only be given to a bench whose
 every figure allows it (doc/cost.rst).
+
+17. The startup bench stops during the supply ramp
+==================================================
+
+With the drawn leaves extracted, the startup bench stops with "timestep too
+small" during the supply ramp, between 97 and 125 ns of its 200 ns (about
+half the corner's supply), on the control's clock buffer (xdut.xctrl.xckbuf.net1
+or xdut.xctrl.ckb) or the clock pin, the nodes where the first cut's runs
+had stopped (design note 8). Which corners stop depends on the integration
+settings, and no setting tried passes all five. The attempts are given in
+the following table (trapezoidal integration, extracted leaves, each run
+with ``signoff sim signoff/sram.toml startup --samples 0`` on a copy of the
+deck with the setting shown).
+
+=============================  ===========================================
+Setting                        Corners that stop in the ramp
+=============================  ===========================================
+trtol=1 (signoff's)            tt
+trtol=3                        tt, ss_cold, sf_cold
+trtol=7                        sf_cold (CI run of doc/cost.rst Section 6)
+trtol=1, rshunt=1e12           tt, sf_cold, fs_hot
+trtol=1, reltol=1e-4           fs_hot (the other runs were stopped unread)
+=============================  ===========================================
+
+Every run that passed the ramp read every word back with 0 wrong bits,
+before and after power-down. The bench keeps ``trtol=7``, the cheapest, and
+the row stands on the pending list. Why the ramp fails at these nodes has
+not been traced. A ramp through a real supply impedance, or a slower ramp,
+has not been tried.

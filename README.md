@@ -12,8 +12,11 @@ data. A power-mode sequencer
 in SystemVerilog, synthesised to sg13g2 standard cells, drives sleep, clamp
 release, precharge and ready.
 
-The design is a first cut on schematics. No block is drawn yet, and every
-figure below comes from schematic simulation.
+The critical column (sixteen cells, precharge, mux leg, sense amplifier and
+write driver) is drawn in Magic and is clean in DRC and LVS. The macro
+benches simulate these five drawn leaves from their extraction, with the
+levels above them in SPICE and the control, decoder, footer and sequencer
+from their schematics.
 
 ## 1. Block diagram
 
@@ -41,84 +44,108 @@ schematics (xschem/), the SPICE levels above them (spice/) and the sequencer
 ## 2. Results
 
 The table below gives the figures measured so far against the
-specification's limits. All come from the schematic (the leaf xschem
-netlists, the SPICE levels above them and the synthesised sequencer as kit
-cells, with estimated wire loads), at the corners of signoff/sram.limits.toml.
-Each was made by the run named in the last column, and CI's `signoff run`
-repeats them all.
+specification's limits, at the corners of signoff/sram.limits.toml and
+signoff/column.limits.toml. The source column says what was simulated. With
+"extracted leaves", the macro's five drawn leaves come from their extraction
+and the control, decoder, footer and sequencer from their schematics. With
+"extracted column", the whole drawn column comes from its extraction, driven
+by the control and decoder from their schematics. Each figure names the run
+that made it.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| function_tt | 0 bits | 0 wrong bits, both patterns, all 64 words | tt | A |
-| function | 0 bits | 0 wrong bits, both patterns, 16 words | tt, ss_cold, sf_cold, ff_hot, fs_hot | B |
-| function_mismatch | 0 bits | 0 wrong bits in both samples, both patterns, 16 words (access 1.494 to 1.517 ns) | tt | G |
-| read_access | 5 ns | 2.370 ns | ss_cold | B |
-| read_access_stretch | 3 ns (stretch) | 2.370 ns, met | ss_cold | B |
-| active_current | 100 uA | 66.65 uA | tt | A |
-| retention | 0 bits | 0 wrong bits, both patterns, 16 words | all five | C |
-| standby_current | 40 nA | 23.96 nA (VDDARRAY 2.79, VDD 15.71, sequencer 5.46) | tt | C |
-| standby_current_stretch | 500 nA (stretch) | 860 nA, not met | ff_hot | C |
-| wake | 100 ns | 82.58 ns | ss_cold | C |
-| startup | 0 bits | 0 wrong bits | all five | D |
-| read_snm_mean | 30 mV | 213.4 mV (mean of 50 samples) | ss_cold, 70 C | E |
-| read_snm_5sigma_mv (goal) | 30 mV | 158.2 mV (sigma 11.0 mV) | ss_cold, 70 C | E |
-| retention_pfail | 1e-9 | not built (the model); the hand estimate needs 139 mV of fresh hold margin against 423 mV | ss_cold, 70 C | F |
-| model_agreement, seq_* | | not built | | |
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| function_tt | 0 bits | 0 wrong bits, both patterns, all 64 words | tt | extracted leaves | A |
+| function | 0 bits | 0 wrong bits, both patterns, 16 words | all five | extracted leaves | A |
+| function_mismatch | 0 bits | 0 wrong bits in both samples, both patterns, 16 words (access 1.621 to 1.647 ns) | tt | extracted leaves | A |
+| read_access | 5 ns | 2.622 ns | ss_cold | extracted leaves | A |
+| read_access_stretch | 3 ns (stretch) | 2.622 ns, met | ss_cold | extracted leaves | A |
+| active_current | 100 uA | 75.97 uA | tt | extracted leaves | A |
+| retention | 0 bits | 0 wrong bits, both patterns, 16 words | all five | extracted leaves | A |
+| standby_current | 40 nA | 23.70 nA (VDDARRAY 2.59, VDD 15.65, sequencer 5.46) | tt | extracted leaves | A |
+| standby_current_stretch | 500 nA (stretch) | 858 nA, not met | ff_hot | extracted leaves | A |
+| wake | 100 ns | 82.92 ns | ss_cold | extracted leaves | A |
+| startup | 0 bits | 0 wrong bits at tt, ss_cold, ff_hot and fs_hot; at sf_cold ngspice stops in the supply ramp, not met (pending) | all five | extracted leaves | A |
+| read_snm_mean | 30 mV | 212.9 mV (mean of 50 samples) | ss_cold, 70 C | extracted bitcell | A |
+| read_snm_5sigma_mv (goal) | 30 mV | 151.5 mV (sigma 12.3 mV) | ss_cold, 70 C | extracted bitcell | A |
+| column_function | 0 bits | 0 wrong bits (smallest split at SAE 318 mV, at ss_cold) | all five | extracted column | B |
+| column_mismatch | 0 bits | 0 wrong bits in five samples (split 298 to 343 mV) | ss_cold | extracted column | B |
+| lu_b, wide_metal_space (own rows) | 0 | 0 and 0 | layout | column GDS | B |
+| retention_pfail | 1e-9 | not built (the model); the hand estimate needs 139 mV of fresh hold margin against 423 mV | ss_cold, 70 C | schematic | C |
+| model_agreement, seq_* | | not built | | | |
 
 The runs are:
 
-- A: `signoff sim signoff/sram.toml function --corner tt --at words=64 --samples 0` (`make typical`)
-- B: `signoff sim signoff/sram.toml function --corner CORNER --at words=16 --samples 0`
-- C: `signoff sim signoff/sram.toml retention --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0`
-- D: `signoff sim signoff/sram.toml startup --samples 0`
-- E: `signoff sim signoff/sram.toml snm`
-- F: `scripts/hand_mpfp.py` on `benches/hold_margin.sp` (doc/mpfp_estimate.rst)
-- G: CI's `signoff run signoff/sram.toml`, which also repeated every figure of A to E unchanged
+- A: CI's `signoff run signoff/sram.toml` on a clean clone at commit bf3241f
+  (doc/cost.rst Section 6)
+- B: CI's `signoff run signoff/column.toml` in the same run, which also found
+  zero DRC errors and an LVS match for the column and each of its five leaves,
+  and caught the planted layout fault
+- C: `scripts/hand_mpfp.py` on `benches/hold_margin.sp` (doc/mpfp_estimate.rst,
+  schematic)
 
-The function figures at each corner, from the schematic (runs A and B), are
+Every figure of A and B is from ngspice. Runs outside CI (all 64 words at
+every corner, the crossings of the ranges and one weakened cell) are
+recorded with their commands in doc/records.rst.
+
+The function figures at each corner (run A, extracted leaves, pattern 1) are
 given in the following table.
 
 | Corner | Access (ns) | Active current (uA) |
 |---|---|---|
-| tt (64 words) | 1.513 | 66.65 |
-| tt | 1.512 | 66.44 |
-| ss_cold | 2.370 | 59.15 |
-| sf_cold | 1.904 | 59.52 |
-| ff_hot | 1.113 | 77.22 |
-| fs_hot | 1.934 | 59.68 |
+| tt (64 words) | 1.637 | 75.97 |
+| tt | 1.637 | 75.71 |
+| ss_cold | 2.622 | 67.10 |
+| sf_cold | 2.077 | 67.98 |
+| ff_hot | 1.190 | 87.53 |
+| fs_hot | 2.094 | 67.95 |
 
-In power-down the array's virtual ground settles as given below (run C,
-schematic, both patterns alike). The currents are the power-down totals of macro
-and sequencer.
+In power-down the array's virtual ground settles as given below (run A,
+extracted leaves, pattern 1; pattern 0 is within 0.3%). The currents are the
+power-down totals of macro and sequencer. The clamp's channel carries most
+of the current that leaves VGND (design note 4).
 
 | Corner | VGND (mV) | Power-down current (nA) | Wake (ns) |
 |---|---|---|---|
-| tt | 121.0 | 23.96 | 81.60 |
-| ss_cold | 142.5 | 1.54 | 82.58 |
-| sf_cold | 164.2 | 14.27 | 82.04 |
-| ff_hot | 209.3 | 859.98 | 81.15 |
-| fs_hot | 110.8 | 86.68 | 82.08 |
+| tt | 119.3 | 23.68 | 81.80 |
+| ss_cold | 138.9 | 1.49 | 82.92 |
+| sf_cold | 162.0 | 14.09 | 82.31 |
+| ff_hot | 208.8 | 858.05 | 81.25 |
+| fs_hot | 110.5 | 85.92 | 82.33 |
 
-The startup bench reads back correctly at every corner. Twenty microseconds
-after power-down entry from VGND at VSS, VGND has reached 84.4 mV at tt,
-208.7 mV at ff_hot and 110.3 mV at fs_hot, but only 18.0 mV at sf_cold and
--19.5 mV at ss_cold (run D, schematic). At ss_cold VGND is still below VSS
-at that point, and with 0.18 nA of array leakage it rises far more slowly
-than the bench's hold. Why it first goes below VSS has not been traced.
+The startup bench reads back correctly at tt, ss_cold, ff_hot and fs_hot.
+At sf_cold ngspice stops with "timestep too small" during the supply ramp,
+in the control's clock buffer, and every integration setting tried stops at
+one corner or more (design note 17), so the row is on the pending list.
+Twenty microseconds after power-down entry from VGND at VSS, VGND has
+reached 48.5 mV at tt, 208.6 mV at ff_hot and 110.3 mV at fs_hot, but
+-11.5 mV at ss_cold (run A, extracted leaves). VGND goes below VSS at the
+entry because the sleep switch's gate-drain overlap couples the fall of
+RELEASE into it, and at ss_cold the array's leakage recharges it far more
+slowly than the bench's hold (design note 12).
 
 Rows that are not met yet, and parts not built yet, are listed in
 signoff/pending, which CI prints. The CPU cost of the runs is in
 doc/cost.rst, and the failures met on the way in doc/design_notes.rst.
 
-## 3. Tools
+## 3. Layout
+
+The critical column is drawn by layout/sram_column.tcl (doc/layout.rst).
+The bitcell's pitch is 5.00 by 1.20 um (6.0 um2), and the column's bounding
+box is 489.4 um2 (about 11.15 by 43.89 um), as signoff reports it for the
+extracted layout. These sizes are reported and gated by no row.
+
+![critical column](doc/sram_critical_column.png)
+
+## 4. Tools
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice 45, xschem, Yosys with read_slang, Python 3.11 and the
-IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). Only a `signoff run` whose
+together with ngspice 45, xschem, Yosys with read_slang, Magic, Netgen,
+Python 3.11 with the klayout module and the IHP SG13G2 kit under PDK_ROOT
+(default /opt/pdk). Only a `signoff run` whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
-## 4. Use
+## 5. Use
 
 On a fresh machine, the first command below simulates the whole macro at the
 typical corner (the function bench, both patterns, all 64 words) and prints

@@ -75,11 +75,12 @@ that made it.
 
 The runs are:
 
-- A: CI's `signoff run signoff/sram.toml` on a clean clone at commit bf3241f
-  (doc/cost.rst Section 6)
+- A: CI's `signoff run signoff/sram.toml` on a clean clone at commit 0c23517
+  (doc/cost.rst Section 6), which ended SIGNOFF OPEN with only the rows of
+  signoff/pending open
 - B: CI's `signoff run signoff/column.toml` in the same run, which also found
   zero DRC errors and an LVS match for the column and each of its five leaves,
-  and caught the planted layout fault
+  caught the planted layout fault and ended SIGNOFF PASS
 - C: `scripts/hand_mpfp.py` on `benches/hold_margin.sp` (doc/mpfp_estimate.rst,
   schematic)
 

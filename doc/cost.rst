@@ -156,7 +156,8 @@ took 2,882 s, and its last runs were the startup bench's. That run failed at
 sf_cold (design note 17), and the startup row is now on the pending list.
 
 The same test on a clean clone of commit 0c23517, which differs from bf3241f
-in that pending row and in documents and tests alone, took 2,810 s (46.8
+in that pending row, documents, tests, comments of the startup deck and a
+rearranged array generator whose output is unchanged, took 2,810 s (46.8
 minutes), under the 50 minutes asked of it. The column configuration ended
 SIGNOFF PASS and the macro's SIGNOFF OPEN, with only the rows of
 signoff/pending open, and every figure equal to the earlier run's.

@@ -7,6 +7,7 @@ export PDK_ROOT
 PDK      := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 BUILD    := build
 PYTHON   ?= python3
 
@@ -35,15 +36,14 @@ netlists: $(NETLISTS) $(DRIVERS)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D)
-	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $<
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
 
 # The column bench includes the blocks that drive it as plain subcircuits,
 # since they are its stimulus there and not part of the drawn column.
 $(BUILD)/drivers/%.spice: xschem/%.sch
 	@mkdir -p $(@D)
-	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
-	    -o $(abspath $(@D)) $<
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@grep -q '^\.subckt $*' $@
 
 -include mk/*.mk

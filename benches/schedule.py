@@ -24,9 +24,10 @@ REQUEST_EDGE = 2
 REQUEST_AFTER_EDGE_NS = 0.1
 FIRST_READ_EDGE = REQUEST_EDGE + 4
 
-# startup: supply ramp, then power-down entry from VGND at VSS
-RAMP_NS = 200.0
-STARTUP_RESET_EDGE = 20
+# startup: supply ramp with the clock running, reset released after it, then
+# power-down entry from VGND at VSS
+RAMP_NS = 2000.0
+STARTUP_RESET_EDGE = 110
 STARTUP_WORDS = (0, 22, 41, 63)
 ENTRY_CLOCK_EDGES = 10
 SETTLE_NS = 20000.0

@@ -42,9 +42,9 @@ retention   Starts in Power-down with the data held, DOUT set to the            
             us, restarts the clock and lowers pd_req 0.1 ns after the second    figures below
             edge. The host raises ce on the edge after it sees ready and
             reads the run's 16 words in order from there.
-startup     VDDARRAY, VDD and the drivers ramp from zero in 200 ns with rst_n   errors, vgnd_settled_mv
-            low and the clock stopped, the clock starts at 230 ns and the
-            reset is released at 400 ns, four words are written and read,
+startup     VDDARRAY, VDD and the drivers ramp from zero in 2 us with rst_n     errors, vgnd_settled_mv
+            low and the clock running through the ramp, the reset is
+            released at 2.2 us, four words are written and read,
             pd_req rises, ten more edges enter Power-down from VGND at VSS,
             the clock stops for 20 us, then the macro wakes and reads the
             words again.

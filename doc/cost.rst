@@ -118,8 +118,9 @@ deck therefore sets ``.option trtol=7`` after signoff's ``trtol=1``. The
 function and column benches, whose access times and splits are timing
 figures, keep ``trtol=1``. The startup bench, whose only gated figure is the
 wrong bits, also runs at ``trtol=7``. It passed at ss_cold below, but in CI it
-stopped at sf_cold during the supply ramp, and with the drawn leaves it stops
-at one corner or more with every setting tried (design note 17). Each loosened bench was run at ss_cold
+stopped at sf_cold during its 200 ns supply ramp. Its ramp now takes 2 us
+with the clock running, and it passes at every corner (design note 17).
+Each loosened bench was run at ss_cold
 beside a copy at ``trtol=1``, on the drawn leaves, with the runs started
 together on a fully loaded machine (about twelve ngspice runs on eight
 cores). The results are given in the following table.

@@ -131,8 +131,8 @@ ss_cold, sf_cold and fs_hot (scratch copies of the signoff run decks).
 
 Fix: the startup deck sets ``.option method=trap``, and its clock starts after
 the ramp. With trapezoidal integration and the clock running through the ramp
-ss_cold still stopped at 181 ns, so that case is not simulated and stays on
-the pending list.
+ss_cold still stopped at 181 ns, so that case was not simulated then. The
+slower ramp of design note 17 runs the clock through the ramp.
 
 9. The retention run ended before its last read was sampled
 ===========================================================
@@ -293,18 +293,19 @@ its condition chose. Deck options therefore hold
 for the whole bench, so a looser tolerance can only be given to a bench whose
 every figure allows it (doc/cost.rst).
 
-17. The startup bench stops during the supply ramp
-==================================================
+17. The startup bench stopped during the supply ramp
+====================================================
 
-With the drawn leaves extracted, the startup bench stops with "timestep too
-small" during the supply ramp, between 97 and 125 ns of its 200 ns (about
-half the corner's supply), on the control's clock buffer (xdut.xctrl.xckbuf.net1
-or xdut.xctrl.ckb) or the clock pin, the nodes where the first cut's runs
-had stopped (design note 8). Which corners stop depends on the integration
-settings, and no setting tried passes all five. The attempts are given in
-the following table (trapezoidal integration, extracted leaves, each run
-with ``signoff sim signoff/sram.toml startup --samples 0`` on a copy of the
-deck with the setting shown).
+With the drawn leaves extracted, the startup bench stopped with "timestep too
+small" during its 200 ns supply ramp, between 97 and 125 ns (about half the
+corner's supply), on the control's clock buffer (xdut.xctrl.xckbuf.net1 or
+xdut.xctrl.ckb) or the clock pin, the nodes where the first cut's runs had
+stopped (design note 8). Which corners stopped depended on the integration
+settings, and no setting passed all five. The clock was held low through the
+ramp. The attempts are given in the following table (trapezoidal
+integration, extracted leaves, each run with
+``signoff sim signoff/sram.toml startup --samples 0`` on a copy of the deck
+with the setting shown).
 
 =============================  ===========================================
 Setting                        Corners that stop in the ramp
@@ -316,8 +317,37 @@ trtol=1, rshunt=1e12           tt, sf_cold, fs_hot
 trtol=1, reltol=1e-4           fs_hot (the other runs were stopped unread)
 =============================  ===========================================
 
-Every run that passed the ramp read every word back with 0 wrong bits,
-before and after power-down. The bench keeps ``trtol=7``, the cheapest, and
-the row stands on the pending list. Why the ramp fails at these nodes has
-not been traced. A ramp through a real supply impedance, or a slower ramp,
-has not been tried.
+A run of the sf_cold deck with a 1 ohm source resistance and 1 nF on each
+supply stopped at the same moment (123.6 ns), on VDDARRAY, so the stop
+follows the supply level and not the source. With the time step held below
+50 ps the same deck passed the ramp, which points at the step control of a
+fast ramp rather than at the circuit. A 200 ns ramp from zero to 1.08 V is
+also far faster than a power-management IC's supply comes up after a
+brown-out.
+
+Fix: the supplies ramp in 2 us, and the host's clock runs through the whole
+ramp, as a free-running oscillator on the same supply would, with rst_n
+released 200 ns after the ramp. The runs of the new deck are given in the
+following table (the first 2.3 us of the deck, scratch copies, except the
+last row).
+
+==================================  =========================================
+Setting                             Result
+==================================  =========================================
+trapezoidal, trtol=7                stops at ss_cold at 1.428 us on
+                                    xdut.xctrl.ckb, passes at the other four
+                                    (full runs)
+trapezoidal, trtol=1                stops at ss_cold at 1.426 us
+trapezoidal, trtol=7, xmu=0.4       stops at tt at 0.888 us on the clock
+                                    buffer (full run at tt, the other four
+                                    stopped unread)
+gear, trtol=7                       passes the ramp at all five corners
+gear, trtol=7, full runs            0 wrong bits at all five corners
+==================================  =========================================
+
+The deck now runs with signoff's gear integration and ``trtol=7``. The full
+runs were made with
+``signoff sim signoff/sram.toml startup --corner CORNER --samples 0`` at
+each corner and took 12 to 13 minutes each with five runs and other work on
+the machine. This also closes the case of a clock running through the ramp,
+which the first cut could not simulate (design note 8).

@@ -355,11 +355,9 @@ def startup_deck():
     stop_edge = entry + s.ENTRY_CLOCK_EDGES
     origin = s.edge_ns(stop_edge) + s.CYCLE_NS + s.SETTLE_NS
     wake_last = s.FIRST_READ_EDGE + len(reads)
-    # The clock starts a cycle after the ramp. With edges during the ramp the
-    # run stops with "timestep too small" at ss_cold, with trapezoidal
-    # integration as with gear.
-    edges = [s.edge_ns(k) for k in range(stop_edge + 1)
-             if s.edge_ns(k) > s.RAMP_NS + s.CYCLE_NS]
+    # The host's clock runs through the whole ramp, as a free-running
+    # oscillator on the same supply would.
+    edges = [s.edge_ns(k) for k in range(stop_edge + 1)]
     edges += [s.edge_ns(k, origin) for k in range(wake_last + 1)]
 
     changes = access_changes(ops, first)
@@ -386,17 +384,56 @@ def startup_deck():
     for pin in INPUT_PINS:
         out.append(driver(pin, pwl(0, changes[pin])))
     out.append("")
-    out.append("* Trapezoidal integration for this bench alone. With gear, the ramp")
-    out.append("* stopped with \"timestep too small\" in the control's clock buffer at")
-    out.append("* tt, ss_cold and fs_hot, with the clock still low.")
     out.append("* Its only gated figure is the wrong bits, so it runs at the default")
-    out.append("* truncation tolerance (doc/cost.rst). At sf_cold it still stops in the")
-    out.append("* ramp, as it does at other corners with every other setting tried")
-    out.append("* (design note 17).")
-    out.append(".option method=trap trtol=7")
+    out.append("* truncation tolerance (doc/cost.rst). Trapezoidal integration, with")
+    out.append("* or without damping, stopped with \"timestep too small\" in the")
+    out.append("* control's clock buffer during the ramp (design note 17).")
+    out.append(".option trtol=7")
     out.append(tran(s.edge_ns(wake_last, origin) + 2.0))
     out.append("")
     out.append(control("startup"))
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Reset current
+# ------------------------------------------------------------------------------
+
+# The last microsecond is averaged, after the supplies and cells have settled.
+RESET_STOP_NS = 2000.0
+RESET_FROM_NS = 1000.0
+
+
+def reset_deck():
+    out = [banner("reset.sp", "reset current of the retention SRAM macro")]
+    out.append(COMMON.format(supplies=STEADY))
+    out.append("* reset held with the clock stopped, so the footer is closed")
+    out.append(".param pattern = 0")
+    out.append(clock_driver(pwl(0, [])))
+    out.append(driver("rst_n", pwl(0, [])))
+    out.append(driver("pd_req", pwl(0, [])))
+    for pin in INPUT_PINS:
+        out.append(driver(pin, pwl(0, [])))
+    out.append("")
+    out.append(cell_high_ic(lambda row, column: bit_symbol((row + column) % 2)))
+    out.append("")
+    out.append(tran(RESET_STOP_NS))
+    out.append("")
+    out.append(".control")
+    out.append("set num_threads=1")
+    out.append("run")
+    window = f"from={RESET_FROM_NS:g}n to={RESET_STOP_NS:g}n"
+    for name, branch in (("array", "vvdda"), ("periphery", "vvdd"), ("sequencer", "vvddseq")):
+        out.append(f"meas tran {name}_avg avg {branch}#branch {window}")
+    out.append("let idd_reset_array_na = -1e9 * array_avg")
+    out.append("let idd_reset_periphery_na = -1e9 * periphery_avg")
+    out.append("let idd_reset_seq_na = -1e9 * sequencer_avg")
+    out.append("let idd_reset_na = idd_reset_array_na + idd_reset_periphery_na + idd_reset_seq_na")
+    out.append("let vgnd_reset_mv = 1e3 * v(xdut.vgnd)[length(v(xdut.vgnd)) - 1]")
+    out.append("print idd_reset_na idd_reset_array_na idd_reset_periphery_na idd_reset_seq_na")
+    out.append("print vgnd_reset_mv")
+    out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"
 
@@ -406,6 +443,7 @@ def main(argv):
     (folder / "function.sp").write_text(function_deck())
     (folder / "retention.sp").write_text(retention_deck())
     (folder / "startup.sp").write_text(startup_deck())
+    (folder / "reset.sp").write_text(reset_deck())
     return 0
 
 

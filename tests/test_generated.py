@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 GENERATED = [
     ("scripts/gen_array.py", "spice", ["sram_column.spice", "sram_critical_column.spice",
                                          "sram16x16.spice"]),
-    ("scripts/gen_benches.py", "benches", ["function.sp", "retention.sp", "startup.sp"]),
+    ("scripts/gen_benches.py", "benches", ["function.sp", "retention.sp", "startup.sp", "reset.sp"]),
     ("scripts/gen_column_bench.py", "benches", ["column.sp"]),
 ]
 

@@ -143,9 +143,8 @@ was checked against the benches as built.
 =======================================
 
 A later reading of the column and model plans found the cases below. The
-numbers are the review's own. Findings 10, 11 and 12 (the sequencer's ready
-rule, faults on schematic blocks, the MPFP at the 1e-9 bias) belong to the
-model and sequencer, which are not built yet.
+numbers are the review's own, and the review numbered them 10 to 14 on its
+own count (its 10 is not the 10 of Section 2).
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +155,36 @@ model and sequencer, which are not built yet.
      - Severity
      - Fix
      - Covered by
+   * - 10
+     - A bench rule "ready never high while req is high" fails on every
+       power-down entry, because at the edge where req rises the state is
+       still Active and ready stays high for that cycle, as the state table
+       wants.
+     - high
+     - The bench requires ready low in Reset, Drain and Sleep, and in Wake
+       and Power-down while req is high, and in Active it must fall at the
+       first edge after req rises.
+     - The seq_bench bench (doc/sequencer.rst Section 6): 0 failures on the
+       sequencer as built, and 12,990 on the planted one-flop synchroniser.
+   * - 11
+     - Once a leaf is drawn, the benches simulate its extraction, so a
+       planted fault in its schematic changes nothing simulated and is
+       never caught.
+     - high
+     - Each circuit fault patches a block that stays schematic: the
+       control's write enable for the column bench, and the footer's clamp
+       for the model.
+     - The [[fault]] entries of signoff/column.toml and signoff/sram.toml,
+       each shown to fail its row before it was kept (doc/records.rst
+       Section 5).
+   * - 12
+     - At the settled VGND the first MPFP lies near beta 18, with the
+       pull-up shifted by more than a volt, where no linearisation holds.
+     - high
+     - The model sweeps VGND to the bias where beta is 6, finds and
+       re-linearises the MPFP there, and checks ngspice at 0.9, 1.0 and 1.1
+       times its shifts. Pfail at the settled VGND is printed beside it.
+     - The model bench (doc/model.rst) and its unit tests.
    * - 13
      - A minimum-width pull-down still leaves a cell ratio of 1.23 against
        the 0.15/0.16 um access device, so a copy meant to show the function

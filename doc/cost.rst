@@ -115,8 +115,12 @@ retention and 45 for startup.
 The retention bench needs no edge timing finer than a few percent: its wake
 time stands against 100 ns and its currents are averaged over the hold. Its
 deck therefore sets ``.option trtol=7`` after signoff's ``trtol=1``. The
-function and column benches, whose access times and splits are timing
-figures, keep ``trtol=1``. The startup bench, whose only gated figure is the
+column bench, whose split at SAE is a timing figure, keeps ``trtol=1``. The
+function bench also runs at ``trtol=7``. Its access time then reads 2.7%
+longer at ss_cold (2.692 against 2.622 ns), on the safe side and within
+the 3 ns stretch row, and its run takes 55% of the time, which makes room
+in CI for the model, the sequencer's flow and the faults. The startup bench,
+whose only gated figure is the
 wrong bits, also runs at ``trtol=7``. It passed at ss_cold below, but in CI it
 stopped at sf_cold during its 200 ns supply ramp. Its ramp now takes 2 us
 with the clock running, and it passes at every corner (design note 17).
@@ -130,12 +134,19 @@ Bench       trtol     Wall time (min)      Figures                        Wrong 
 ==========  ========  ===================  =============================  ==========
 retention   1         15.7                 wake 82.689 ns, 1.5002 nA      0
 retention   7         10.9                 wake 82.749 ns, 1.5002 nA      0
+function    1         11.6                 access 2.6219 ns, 67.104 uA    0
+function    7         6.4                  access 2.6915 ns, 66.478 uA    0
 startup     1         15.9                 VGND after entry -11.95 mV     0
 startup     7         12.9                 VGND after entry -11.46 mV     0
 ==========  ========  ===================  =============================  ==========
 
-The runs were made with the commands below (pattern 0, 16 words), the
-reference in a copy of the project without the option.
+The startup rows are of the earlier deck with its 200 ns ramp.
+
+The retention and startup runs were made with the commands below (pattern
+0, 16 words), the reference in a copy of the project without the option. The
+function runs (pattern 1, 16 words) were started together on a machine with
+a few other runs and used the third command, the loosened one in a copy of
+the project with the option added.
 
 .. code-block:: sh
 
@@ -143,6 +154,8 @@ reference in a copy of the project without the option.
        --at pattern=0 --samples 0 --out build/tol7/retention
    signoff sim signoff/sram.toml startup --corner ss_cold --samples 0 \
        --out build/tol7/startup
+   signoff sim signoff/sram.toml function --corner ss_cold --at words=16 \
+       --at pattern=1 --samples 0
 
 6. Continuous integration on the drawn leaves
 =============================================

@@ -243,6 +243,9 @@ def function_deck():
     out.append("* preload with the complement of the pattern")
     out.append(cell_ic(lambda row, column: bit_symbol((row + column) % 2, invert=True)))
     out.append("")
+    out.append("* The default truncation tolerance reads the access time at ss_cold")
+    out.append("* 2.7% longer than trtol=1 in 55% of the time (doc/cost.rst).")
+    out.append(".option trtol=7")
     out.append(control("function"))
     out.append(".end")
     return "\n".join(out) + "\n"

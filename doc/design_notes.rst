@@ -351,3 +351,31 @@ runs were made with
 each corner and took 12 to 13 minutes each with five runs and other work on
 the machine. This also closes the case of a clock running through the ramp,
 which the first cut could not simulate (design note 8).
+
+18. The model's hold butterflies depended on the sweep order
+=============================================================
+
+In hold at 0 C with a weakened cell, the storage nodes carry femtoamps. The
+default gmin (1e-12 S) and a 1 Tohm release resistor, as in
+``benches/hold_margin.sp``, each load a node by about 1 pA, and the model's
+butterflies then depended on the order of the sweeps, with jumps of up to
+177 mV in the margin.
+
+Fix: the model forces Q and QB with sources on two copies of the cell and
+runs at ``gmin=1e-18 reltol=1e-4``, and refuses any sweep point that ngspice
+solves only by its transient fallback, retrying at finer steps. The margins
+then agree in either sweep order within 0.01 mV. The snm and hold_margin
+decks keep their release resistors, which do no harm on a fresh cell.
+
+A second finding concerned the procedure itself. The signed margin is smooth
+while the lobe is open but falls by hundreds of millivolts within 20 mV once
+it closes, and at the settled VGND the first MPFP lies far inside the closed
+region (ngspice margin -661 mV there). The model therefore moves the first
+MPFP along its own ray to the point where ngspice just closes the lobe,
+re-linearises once there, with one-sided differences where a step closes
+the lobe, and starts the search from the first MPFP and from each stressed
+device alone, keeping the nearest result (Retention failure model, Section
+4). The hand estimate's first MPFP at the settled VGND (beta 17.7) is
+therefore optimistic against the model's 12.16, though both are far below
+1e-9.
+

@@ -176,7 +176,7 @@ own count (its 10 is not the 10 of Section 2).
        for the model.
      - The [[fault]] entries of signoff/column.toml and signoff/sram.toml,
        each shown to fail its row before it was kept (doc/records.rst
-       Section 5).
+       Section 4).
    * - 12
      - At the settled VGND the first MPFP lies near beta 18, with the
        pull-up shifted by more than a volt, where no linearisation holds.
@@ -184,7 +184,12 @@ own count (its 10 is not the 10 of Section 2).
      - The model sweeps VGND to the bias where beta is 6, finds and
        re-linearises the MPFP there, and checks ngspice at 0.9, 1.0 and 1.1
        times its shifts. Pfail at the settled VGND is printed beside it.
-     - The model bench (doc/model.rst) and its unit tests.
+     - The model bench (doc/model.rst) at ss, 1.08 V, 70 C on the
+       extracted bitcell. At the first estimate's 1e-9 bias of 605.7 mV the
+       final MPFP has beta 5.03, and ngspice gives 20.10, -0.04 and -209.17
+       mV at 0.9, 1.0 and 1.1 times its shifts. At the settled 106.0 mV
+       Pfail is 2.58e-34 (beta 12.16). The unit tests of tests/test_model.py
+       check the Pfail code on a linear margin with a known beta.
    * - 13
      - A minimum-width pull-down still leaves a cell ratio of 1.23 against
        the 0.15/0.16 um access device, so a copy meant to show the function

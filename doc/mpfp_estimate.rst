@@ -356,12 +356,11 @@ currents within 0.24 pA at ss, 0 C, inside the solver's current tolerance of
 9 Open items
 ============
 
-The following figures are not confirmed yet:
+The aged failure probability now comes from the full model on the extracted
+bitcell (Retention failure model, Section 7), which gives Pfail 2.58e-34 at
+the settled VGND at ss, 1.08 V, 70 C, and reaches 1e-9 at a VGND of
+549 mV. The following figures are still not confirmed:
 
-* The aged failure probability from the full model. The figures above come
-  from the linear hand model, which is optimistic by about 14 mV at the MPFP
-  of ss, 1.08 V, 70 C (Section 5). The full model must confirm the
-  failure probability at the specification's corner.
 * Mismatch in the array operating point. VGND and the array current are for
   a mismatch-free array.
 * The defect densities of a 90 nm study stand in for SG13G2 aging data.

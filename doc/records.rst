@@ -74,7 +74,7 @@ access time; snm: the nominal read margin; retention: pattern 0, 16 words).
 
 ==============  ======  ==========  ==========  ========  ======  =========  ========  ===========
 Crossing        Column  Split at    Column      Read SNM  Wrong   VGND in    Wake      Power-down
-                wrong   SAE (mV)    access      (mV)      bits    power-    (ns)      current
+                wrong   SAE (mV)    access      (mV)      bits    power-     (ns)      current
                 bits                (ns)                  after   down (mV)            (nA)
                                                           hold
 ==============  ======  ==========  ==========  ========  ======  =========  ========  ===========
@@ -145,3 +145,51 @@ that time, and the weak cell's copy is a schematic with the open added. The
 commands were those of ``make weak-cell`` (the 16-word run with
 ``--at words=16`` in place of 64, and the open set in the copy's
 ``.param ropen``). The 64-word run took 42 minutes of CPU.
+
+4. Planted faults
+=================
+
+Each circuit and logic fault was run on a patched copy of the project before
+its [[fault]] entry was kept. The runs are given in the following table
+(nominal runs without mismatch unless stated).
+
+==============================  ==================================  =========================================
+Patch                           Run                                 Result
+==============================  ==================================  =========================================
+ctrl_write_enable_polarity      column bench at tt and ss_cold      1 wrong bit at each, so column_function
+                                                                    fails (kept as a fault)
+ctrl_sae_stage (in              column bench at all five corners    0 wrong bits, split at SAE 44.1 mV at
+tests/cases/ctrl_sae_stage)                                         ss_cold (318 mV without the fault), 48.8
+                                                                    to 85.1 mV elsewhere
+ctrl_sae_stage                  column bench, five mismatch         1 wrong bit in sample 2, split 24.9 to
+                                samples at ss_cold                  58.4 mV, so column_mismatch fails
+seq_one_flop_request            seq_bench                           12,990 failed checks, and the Wake
+                                                                    proof fails (kept as a fault)
+footer_clamp_gate (in           model bench at ss_cold, 70 C and    VGND settles at 258.6 mV (70 C) and
+tests/cases/footer_clamp_gate)  0 C                                 491.5 mV (0 C) against 106.0 and 138.9
+                                                                    mV. Pfail at 70 C near 1e-25 (from the
+                                                                    final beta of 11.0 at 200 mV and 9.7 at
+                                                                    300 mV), so retention_pfail still
+                                                                    holds, and the bench stopped in its
+                                                                    0 C search at 491.5 mV
+==============================  ==================================  =========================================
+
+No single footer slip tried moves a model row past its limit. With the
+clamp off, the sleep switch's own leakage holds VGND at 258.6 mV at ss,
+70 C, well below the 549 mV where the model's Pfail reaches 1e-9, so the
+footer fault that must fail a model row is not built and stays on the
+pending list. A crash of the model is no catch.
+
+The SAE fault is a slip that the column bench only just catches, through
+one mismatch sample, because the sense amplifier still resolves a 44 mV
+split without offset. It is kept as a recorded case, and the control's
+fault in CI is the write-enable polarity, which failed at both corners run.
+A third control slip, SAE taken from the replica's inverted stage, holds
+SAE low in every read, so the column bench's judge stops with "SAE never
+rises"; the sign-off counts a crash as no catch, so it was not kept.
+
+The column runs were made in a copy of the project with the patch applied
+and ``make netlists``, with
+``signoff sim signoff/column.toml column --corner CORNERS --samples 0`` and,
+for the mismatch run, ``--corner ss_cold --samples 5``. Each column run took
+about 6 minutes of CPU.

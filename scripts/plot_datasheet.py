@@ -16,6 +16,8 @@ import numpy as np  # noqa: E402
 
 SIZE_IN = (6.0, 4.0)
 DPI = 100
+CLOCK_PERIOD_S = 20e-9
+AVERAGE_STEP_S = 0.5e-9
 
 
 class PlotError(Exception):
@@ -102,12 +104,21 @@ def powerdown(folder, png):
     supply = -(wave["vvdda#branch"] + wave["vvdd#branch"] + wave["vvddseq#branch"])
     micro = (time[window] - time[rises[0]]) * 1e6
 
+    # The current is averaged over each clock period, because its peaks at the
+    # edges hide the mean.
+    grid = np.arange(start, stop, AVERAGE_STEP_S)
+    steps = int(round(CLOCK_PERIOD_S / AVERAGE_STEP_S))
+    resampled = np.interp(grid, time, supply)
+    average = np.convolve(resampled, np.ones(steps) / steps, mode="valid")
+    average_micro = (grid[steps - 1:] - time[rises[0]]) * 1e6
+
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN, dpi=DPI)
     top.plot(micro, wave["v(xdut.vgnd)"][window] * 1e3)
     top.set_ylabel("VGND (mV)")
     top.grid(True, alpha=0.3)
-    bottom.semilogy(micro, np.clip(supply[window], 1e-10, None) * 1e6)
-    bottom.set_ylabel("Supply current (uA)")
+    bottom.semilogy(average_micro, np.clip(average, 1e-12, None) * 1e6)
+    bottom.set_ylabel("Supply current,\n20 ns mean (uA)")
+    bottom.set_ylim(1e-3, 1e3)
     bottom.set_xlabel("Time after pd_req rises (us)")
     bottom.grid(True, which="both", alpha=0.3)
     figure.tight_layout()

@@ -64,14 +64,17 @@ that made it.
 | standby_current | 40 nA | 23.70 nA (VDDARRAY 2.59, VDD 15.65, sequencer 5.46) | tt | extracted leaves | A |
 | standby_current_stretch | 500 nA (stretch) | 858 nA, not met | ff_hot | extracted leaves | A |
 | wake | 100 ns | 82.92 ns | ss_cold | extracted leaves | A |
-| startup | 0 bits | 0 wrong bits at tt, ss_cold, ff_hot and fs_hot; at sf_cold ngspice stops in the supply ramp, not met (pending) | all five | extracted leaves | A |
+| startup | 0 bits | 0 wrong bits, with the clock running through a 2 us supply ramp | all five | extracted leaves | A |
 | read_snm_mean | 30 mV | 212.9 mV (mean of 50 samples) | ss_cold, 70 C | extracted bitcell | A |
 | read_snm_5sigma_mv (goal) | 30 mV | 151.5 mV (sigma 12.3 mV) | ss_cold, 70 C | extracted bitcell | A |
 | column_function | 0 bits | 0 wrong bits (smallest split at SAE 318 mV, at ss_cold) | all five | extracted column | B |
 | column_mismatch | 0 bits | 0 wrong bits in five samples (split 298 to 343 mV) | ss_cold | extracted column | B |
 | lu_b, wide_metal_space (own rows) | 0 | 0 and 0 | layout | column GDS | B |
-| retention_pfail | 1e-9 | not built (the model); the hand estimate needs 139 mV of fresh hold margin against 423 mV | ss_cold, 70 C | schematic | C |
-| model_agreement, seq_* | | not built | | | |
+| retention_pfail | 1e-9 | 2.58e-34 at the settled VGND of 106.0 mV (beta 12.16); 1e-9 is reached at 549 mV | ss_cold, 70 C | model on the extracted bitcell | A |
+| model_agreement | 15 mV | 0.04 mV at the final MPFP (VGND 605.7 mV); ngspice gives 20.10, -0.04 and -209.17 mV at 0.9, 1.0 and 1.1 times its shifts | ss_cold, 70 C | model and extracted bitcell | A |
+| seq_bench, seq_reset | 0 | 0 failed checks of 105,351, 0 unknown outputs after reset | none | RTL | A |
+| seq_setup_slack, seq_hold_slack | 0 ns | 1.502 ns (slow), 0.132 ns (fast), 5% derate | flow's own | routed | A |
+| seq_route | 0 | 0 violations (cell area 680.4 um2, reported only) | none | routed | A |
 
 The runs are:
 
@@ -81,10 +84,10 @@ The runs are:
 - B: CI's `signoff run signoff/column.toml` in the same run, which also found
   zero DRC errors and an LVS match for the column and each of its five leaves,
   caught the planted layout fault and ended SIGNOFF PASS
-- C: `scripts/hand_mpfp.py` on `benches/hold_margin.sp` (doc/mpfp_estimate.rst,
-  schematic)
 
-Every figure of A and B is from ngspice. Runs outside CI (all 64 words at
+Every figure of A and B comes from ngspice, except the model's (Python on
+ngspice runs of the extracted bitcell) and the sequencer's (Icarus,
+SymbiYosys and the stock OpenROAD flow). Runs outside CI (all 64 words at
 every corner, the crossings of the ranges and one weakened cell) are
 recorded with their commands in doc/records.rst.
 
@@ -113,11 +116,10 @@ of the current that leaves VGND (design note 4).
 | ff_hot | 208.8 | 858.05 | 81.25 |
 | fs_hot | 110.5 | 85.92 | 82.33 |
 
-The startup bench reads back correctly at tt, ss_cold, ff_hot and fs_hot.
-At sf_cold ngspice stops with "timestep too small" during the supply ramp,
-in the control's clock buffer, and every integration setting tried stops at
-one corner or more (design note 17), so the row is on the pending list.
-Twenty microseconds after power-down entry from VGND at VSS, VGND has
+The startup bench reads back correctly at every corner. Its supplies ramp
+in 2 us with the host's clock running, because a 200 ns ramp stopped ngspice
+at one corner or more with every setting tried (design note 17). Twenty
+microseconds after power-down entry from VGND at VSS, VGND has
 reached 48.5 mV at tt, 208.6 mV at ff_hot and 110.3 mV at fs_hot, but
 -11.5 mV at ss_cold (run A, extracted leaves). VGND goes below VSS at the
 entry because the sleep switch's gate-drain overlap couples the fall of
@@ -127,6 +129,10 @@ slowly than the bench's hold (design note 12).
 Rows that are not met yet, and parts not built yet, are listed in
 signoff/pending, which CI prints. The CPU cost of the runs is in
 doc/cost.rst, and the failures met on the way in doc/design_notes.rst.
+
+The datasheet (doc/datasheet.rst) gives the pins, modes, timing, supply
+current in each mode and the main curves, and the retention model is
+described in doc/model.rst.
 
 ## 3. Layout
 
@@ -141,8 +147,10 @@ extracted layout. These sizes are reported and gated by no row.
 
 The project needs `signoff`, the sign-off command installed on this machine,
 together with ngspice 45, xschem, Yosys with read_slang, Magic, Netgen,
-Python 3.11 with the klayout module and the IHP SG13G2 kit under PDK_ROOT
-(default /opt/pdk). Only a `signoff run` whose
+Icarus Verilog, SymbiYosys, OpenROAD with the stock OpenROAD-flow-scripts
+under FLOW_HOME (default /opt/orfs/flow), Python 3.11 with the klayout
+module, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). The Python
+packages (numpy, scipy, matplotlib, pytest) are in requirements.txt. Only a `signoff run` whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 

@@ -175,3 +175,17 @@ rearranged array generator whose output is unchanged, took 2,810 s (46.8
 minutes), under the 50 minutes asked of it. The column configuration ended
 SIGNOFF PASS and the macro's SIGNOFF OPEN, with only the rows of
 signoff/pending open, and every figure equal to the earlier run's.
+
+7. Continuous integration with the model, sequencer and faults
+==============================================================
+
+``.ci/run`` was run on a clean clone of commit 10a471a with an empty HOME and
+a read-only copy of shared/ beside it, on the eight cores with nothing else
+running. It took 2,466 s (41.1 minutes) from start to verdict, against 2,810
+s for commit 0c23517 before the model, the sequencer's bench and flow, the
+control and sequencer faults and the slower startup ramp were added. The
+function bench at ``trtol=7`` (Section 5) more than paid for them: all its
+sixteen runs had ended 29 minutes into the run. The column configuration,
+with its two faults, had ended SIGNOFF PASS within the first 20 minutes, and the
+macro's ended SIGNOFF PASS. The 218 unit tests passed. The run's figures are
+those of the README's run A.

@@ -86,8 +86,8 @@ at the access time after the rising edge that registers the read.
 Figure                      Limit       Value        Corner      Source            Run
 ==========================  ==========  ===========  ==========  ================  ===
 Clock                       50 MHz      50 MHz       all         extracted leaves  A
-Read access, edge to DOUT   5 ns        2.622 ns     ss_cold     extracted leaves  A
-Read access at typical      \-          1.637 ns     tt          extracted leaves  A
+Read access, edge to DOUT   5 ns        2.691 ns     ss_cold     extracted leaves  A
+Read access at typical      \-          1.685 ns     tt          extracted leaves  A
 Wake, pd_req to first read  100 ns      82.92 ns     ss_cold     extracted leaves  A
 Sequencer setup slack       0 ns min    1.502 ns     slow        routed            A
 Sequencer hold slack        0 ns min    0.132 ns     fast        routed            A
@@ -106,7 +106,7 @@ typical (tt, 1.20 V, 27 C) unless stated.
 ==================================  ======  ===============  ================  ===
 Mode                                Limit   Current          Source            Run
 ==================================  ======  ===============  ================  ===
-Active, alternating read and write  100 uA  75.97 uA         extracted leaves  A
+Active, alternating read and write  100 uA  75.87 uA         extracted leaves  A
 Power-down, clock stopped           40 nA   23.70 nA         extracted leaves  A
 Power-down at ff_hot (stretch)      500 nA  858 nA, not met  extracted leaves  A
 Reset, clock stopped                \-      27.83 nA         extracted leaves  R
@@ -130,9 +130,9 @@ Row                      Limit   Figure                                      Cor
 function_tt              0 bits  0, both patterns, all 64 words              tt             extracted leaves   A
 function                 0 bits  0, both patterns, 16 words                  all five       extracted leaves   A
 function_mismatch        0 bits  0 in two samples                            tt             extracted leaves   A
-read_access              5 ns    2.622 ns                                    ss_cold        extracted leaves   A
-read_access_stretch      3 ns    2.622 ns                                    ss_cold        extracted leaves   A
-active_current           100 uA  75.97 uA                                    tt             extracted leaves   A
+read_access              5 ns    2.691 ns                                    ss_cold        extracted leaves   A
+read_access_stretch      3 ns    2.691 ns                                    ss_cold        extracted leaves   A
+active_current           100 uA  75.87 uA                                    tt             extracted leaves   A
 retention                0 bits  0, both patterns, 16 words                  all five       extracted leaves   A
 standby_current          40 nA   23.70 nA                                    tt             extracted leaves   A
 standby_current_stretch  500 nA  858 nA, not met                             ff_hot         extracted leaves   A
@@ -221,8 +221,8 @@ runs R, S, P and M and redraws the plots of Section 7.
 ===  ========================================================================
 Run  Command
 ===  ========================================================================
-A    CI's ``signoff run signoff/sram.toml`` (Continuous integration record,
-     Section 7)
+A    CI's ``signoff run signoff/sram.toml`` on a clean clone at commit
+     10a471a (CPU cost record, Section 7)
 B    CI's ``signoff run signoff/column.toml`` in the same run
 R    ``signoff sim benches/datasheet/sram.toml reset --corner tt --samples 0``
 S    ``signoff sim signoff/sram.toml snm --corner ss_cold --at temp=70

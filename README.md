@@ -56,10 +56,10 @@ that made it.
 |---|---|---|---|---|---|
 | function_tt | 0 bits | 0 wrong bits, both patterns, all 64 words | tt | extracted leaves | A |
 | function | 0 bits | 0 wrong bits, both patterns, 16 words | all five | extracted leaves | A |
-| function_mismatch | 0 bits | 0 wrong bits in both samples, both patterns, 16 words (access 1.621 to 1.647 ns) | tt | extracted leaves | A |
-| read_access | 5 ns | 2.622 ns | ss_cold | extracted leaves | A |
-| read_access_stretch | 3 ns (stretch) | 2.622 ns, met | ss_cold | extracted leaves | A |
-| active_current | 100 uA | 75.97 uA | tt | extracted leaves | A |
+| function_mismatch | 0 bits | 0 wrong bits in both samples, both patterns, 16 words (access 1.668 to 1.695 ns) | tt | extracted leaves | A |
+| read_access | 5 ns | 2.691 ns | ss_cold | extracted leaves | A |
+| read_access_stretch | 3 ns (stretch) | 2.691 ns, met | ss_cold | extracted leaves | A |
+| active_current | 100 uA | 75.87 uA | tt | extracted leaves | A |
 | retention | 0 bits | 0 wrong bits, both patterns, 16 words | all five | extracted leaves | A |
 | standby_current | 40 nA | 23.70 nA (VDDARRAY 2.59, VDD 15.65, sequencer 5.46) | tt | extracted leaves | A |
 | standby_current_stretch | 500 nA (stretch) | 858 nA, not met | ff_hot | extracted leaves | A |
@@ -78,9 +78,8 @@ that made it.
 
 The runs are:
 
-- A: CI's `signoff run signoff/sram.toml` on a clean clone at commit 0c23517
-  (doc/cost.rst Section 6), which ended SIGNOFF OPEN with only the rows of
-  signoff/pending open
+- A: CI's `signoff run signoff/sram.toml` on a clean clone at commit 10a471a
+  (doc/cost.rst Section 7), which ended SIGNOFF PASS
 - B: CI's `signoff run signoff/column.toml` in the same run, which also found
   zero DRC errors and an LVS match for the column and each of its five leaves,
   caught the planted layout fault and ended SIGNOFF PASS
@@ -96,12 +95,15 @@ given in the following table.
 
 | Corner | Access (ns) | Active current (uA) |
 |---|---|---|
-| tt (64 words) | 1.637 | 75.97 |
-| tt | 1.637 | 75.71 |
-| ss_cold | 2.622 | 67.10 |
-| sf_cold | 2.077 | 67.98 |
-| ff_hot | 1.190 | 87.53 |
-| fs_hot | 2.094 | 67.95 |
+| tt (64 words) | 1.685 | 75.87 |
+| tt | 1.688 | 75.56 |
+| ss_cold | 2.691 | 66.48 |
+| sf_cold | 2.139 | 67.76 |
+| ff_hot | 1.212 | 88.75 |
+| fs_hot | 2.157 | 67.73 |
+
+The function bench runs at the default truncation tolerance, which reads the
+access time 2.7% longer than trtol=1 at ss_cold (doc/cost.rst Section 5).
 
 In power-down the array's virtual ground settles as given below (run A,
 extracted leaves, pattern 1; pattern 0 is within 0.3%). The currents are the
@@ -120,8 +122,8 @@ The startup bench reads back correctly at every corner. Its supplies ramp
 in 2 us with the host's clock running, because a 200 ns ramp stopped ngspice
 at one corner or more with every setting tried (design note 17). Twenty
 microseconds after power-down entry from VGND at VSS, VGND has
-reached 48.5 mV at tt, 208.6 mV at ff_hot and 110.3 mV at fs_hot, but
--11.5 mV at ss_cold (run A, extracted leaves). VGND goes below VSS at the
+reached 48.8 mV at tt, 208.6 mV at ff_hot and 110.2 mV at fs_hot, but
+-10.9 mV at ss_cold (run A, extracted leaves). VGND goes below VSS at the
 entry because the sleep switch's gate-drain overlap couples the fall of
 RELEASE into it, and at ss_cold the array's leakage recharges it far more
 slowly than the bench's hold (design note 12).

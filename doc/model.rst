@@ -338,6 +338,9 @@ The figures rest on the following assumptions, which no run here checks:
 * Pfail is that of one bit and one stored value. The Q low case is the
   mirror image, and the array figure is not formed.
 * ngspice converges at ss (70 C and 0 C) and tt (27 C and 0 C) for the
-  footer as drawn. A run on a copy of the netlist with the clamp's gate on
-  VSS (VGND 259 mV at 70 C and 491 mV at 0 C) stopped at 0 C, where a sweep
-  with MPUL shifted by 550 mV stalled at every step tried.
+  footer as drawn. Runs on copies with the clamp's gate on VSS (VGND 259 mV
+  at 70 C and 491 mV at 0 C) and with the clamp drawn as a PMOS (269 and
+  494 mV) stopped at 0 C, the first where a sweep with MPUL shifted by
+  550 mV stalled at every step tried, the second where source stepping
+  failed. The search is therefore not shown to converge at 0 C above a VGND
+  of about 490 mV.

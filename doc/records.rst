@@ -172,13 +172,27 @@ tests/cases/footer_clamp_gate)  0 C                                 491.5 mV (0 
                                                                     300 mV), so retention_pfail still
                                                                     holds, and the bench stopped in its
                                                                     0 C search at 491.5 mV
+footer_clamp_length (same       model bench at ss_cold, 70 C and    VGND settles at 128.6 mV (70 C) and
+folder)                         0 C                                 148.4 mV (0 C). Pfail at 70 C 6.8e-33
+                                                                    against 2.6e-34 as built, so
+                                                                    retention_pfail still holds
+footer_clamp_pmos (same         model bench at ss_cold, 70 C and    VGND settles at 269.2 mV (70 C) and
+folder)                         0 C                                 494.3 mV (0 C), and the bench stopped
+                                                                    in its 0 C search ("source stepping
+                                                                    failed") with no figure
 ==============================  ==================================  =========================================
 
-No single footer slip tried moves a model row past its limit. With the
-clamp off, the sleep switch's own leakage holds VGND at 258.6 mV at ss,
-70 C, well below the 549 mV where the model's Pfail reaches 1e-9, so the
-footer fault that must fail a model row is not built and stays on the
-pending list. A crash of the model is no catch.
+None of the three footer slips tried moves a model row past its limit.
+With the clamp off, the sleep switch's own leakage holds VGND at 258.6 mV at
+ss, 70 C, well below the 549 mV where the model's Pfail reaches 1e-9, so no
+slip of the clamp alone can reach the limit. The footer fault that must fail
+a model row is therefore not built and stays on the pending list. Two of
+the three runs stopped in the model's 0 C search near a VGND of 490 mV,
+which the sign-off counts as no catch, and which shows that the model's
+search does not converge there (Retention failure model, Section 8).
+The model runs were made in a copy of the project with the patch applied
+and ``make netlists``, with
+``signoff sim signoff/sram.toml model --corner ss_cold --samples 0``.
 
 The SAE fault is a slip that the column bench only just catches, through
 one mismatch sample, because the sense amplifier still resolves a 44 mV

@@ -174,9 +174,11 @@ own count (its 10 is not the 10 of Section 2).
      - Each circuit fault patches a block that stays schematic: the
        control's write enable for the column bench, and the footer's clamp
        for the model.
-     - The [[fault]] entries of signoff/column.toml and signoff/sram.toml,
-       each shown to fail its row before it was kept (doc/records.rst
-       Section 4).
+     - The control's fault in signoff/column.toml, shown to fail
+       column_function before it was kept (doc/records.rst Section 4). No
+       footer slip tried moves a model row past its limit, because the
+       sleep switch's leakage holds VGND far below the 1e-9 bias even with
+       the clamp off, so the footer's fault is on the pending list.
    * - 12
      - At the settled VGND the first MPFP lies near beta 18, with the
        pull-up shifted by more than a volt, where no linearisation holds.

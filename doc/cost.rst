@@ -189,3 +189,8 @@ sixteen runs had ended 29 minutes into the run. The column configuration,
 with its two faults, had ended SIGNOFF PASS within the first 20 minutes, and the
 macro's ended SIGNOFF PASS. The 218 unit tests passed. The run's figures are
 those of the README's run A.
+
+The same test on a clean clone of commit 083ed6b, which differs from 10a471a
+in documents, signoff/pending and recorded fault patches under tests/cases,
+took 2,531 s (42.2 minutes). Both configurations ended SIGNOFF PASS, and
+every figure of both was equal to the earlier run's.

@@ -379,3 +379,17 @@ device alone, keeping the nearest result (Retention failure model, Section
 therefore optimistic against the model's 12.16, though both are far below
 1e-9.
 
+
+19. The sequencer's stock flow stopped in its power grid
+=========================================================
+
+The first runs of the sequencer through the stock OpenROAD flow stopped with
+PDN-0185, because the platform's TopMetal stripes did not fit a core sized
+for about 40 cells. A first timing run also showed -4.15 ns on the pd_req to
+release path, because OpenSTA subtracts the 6 ns output delay from a
+``set_max_delay`` that ends at an output.
+
+Fix: the core is 60.48 by 62.16 um, on the cell and track grid, and the
+2 ns bound inside the block is written as 8 ns (Power-mode sequencer,
+Section 7). The routed block then has 1.502 ns of setup slack and 0.132 ns
+of hold slack with the 5% derate.

@@ -393,3 +393,23 @@ Fix: the core is 60.48 by 62.16 um, on the cell and track grid, and the
 2 ns bound inside the block is written as 8 ns (Power-mode sequencer,
 Section 7). The routed block then has 1.502 ns of setup slack and 0.132 ns
 of hold slack with the 5% derate.
+
+
+20. A footer cut from VGND stopped the model with no figure
+============================================================
+
+With the footer's VGND pin mislabelled, so that neither the sleep switch
+nor the clamp reaches the array, the array's leakage lifts VGND to 1,059.9
+mV at ss, 70 C and every stored value is lost. The model then stopped at its
+array step ("a cell holds only -0.0 mV of 20.1 mV") and printed nothing, and
+the sign-off counts a stopped bench as no catch. At 0 C the same array held
+at 896.5 mV, above the 1e-9 bias, where the stressed shifts close both lobes
+and the search stopped on a butterfly with one lobe.
+
+Fix: an array that does not hold gives Pfail 1, since it has lost a value
+with no mismatch and no aging; a settled VGND above the 1e-9 bias gives the
+first estimate of the grid, which is above 1e-9 there; and each case is
+flagged (``pfail_final_mpfp`` 0) and said on the error stream (Retention
+failure model, Section 4). The run on the cut footer then prints Pfail 1 at
+70 C and 0.80 at 0 C, with the same 1e-9 biases and SNM error as the footer
+as built, and retention_pfail fails.

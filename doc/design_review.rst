@@ -172,13 +172,15 @@ own count (its 10 is not the 10 of Section 2).
        never caught.
      - high
      - Each circuit fault patches a block that stays schematic: the
-       control's write enable for the column bench, and the footer's clamp
-       for the model.
+       control's write enable for the column bench, and the footer's VGND
+       pin for the model.
      - The control's fault in signoff/column.toml, shown to fail
-       column_function before it was kept (doc/records.rst Section 4). No
-       footer slip tried moves a model row past its limit, because the
-       sleep switch's leakage holds VGND far below the 1e-9 bias even with
-       the clamp off, so the footer's fault is on the pending list.
+       column_function before it was kept, and the footer's VGND pin fault
+       in signoff/sram.toml, shown to fail retention_pfail (Pfail 1 at a
+       settled VGND of 1,059.9 mV) before it was kept (doc/records.rst
+       Section 4). No slip of one footer device moves a model row past its
+       limit, because the other device holds VGND below about 270 mV,
+       against the 549 mV 1e-9 bias; three clamp slips are recorded there.
    * - 12
      - At the settled VGND the first MPFP lies near beta 18, with the
        pull-up shifted by more than a volt, where no linearisation holds.

@@ -163,9 +163,12 @@ log reports the analysis temperature, and the run checks it).
 1. Settled VGND. A DC operating point of the array in power-down: 256
    extracted bitcells in a checkerboard, held by ``.nodeset`` on q and qb,
    word lines at VSS, 16 ``sram_precharge`` with PRE_N at VSS, one
-   ``sram_footer`` with RELEASE at VSS, VDDARRAY from ``{vdd}``. The run fails
-   unless every cell keeps at least 90% of the retention voltage between its
-   nodes with the stored sign.
+   ``sram_footer`` with RELEASE at VSS, VDDARRAY from ``{vdd}``. The array
+   holds where every cell keeps at least 90% of the retention voltage
+   between its nodes with the stored sign. An array that does not hold has
+   lost a value with no mismatch and no aging, so its Pfail is 1 and steps
+   4 to 7 are not run at its settled VGND, which also leaves the grid
+   (``array_held`` is 0; a footer cut from VGND does this).
 2. Bias grid. The fresh margin M0 and the six sensitivities at zero shift,
    on VGND from 100 to 850 mV in 50 mV steps and at the settled VGND. At
    each bias the first MPFP is the point of the linear margin's zero nearest
@@ -190,12 +193,21 @@ log reports the analysis temperature, and the run checks it).
 Steps 4 to 7 are run from three starts: the first MPFP, MPUL alone and MPDR
 alone (1 V each, scanned outwards from 0.1 V). The nearest final MPFP is
 kept. ``pfail`` and ``beta`` are the result at the settled VGND at the row's
-temperature, and ``pfail_0c`` at the settled VGND at 0 C.
+temperature, and ``pfail_0c`` at the settled VGND at 0 C. Where the settled
+VGND lies above the 1e-9 bias, Pfail there exceeds 1e-9 whatever the search
+gives, and the stressed shifts close both lobes so the search has no
+surface to find; ``pfail`` is then the first estimate of step 2 at the
+settled VGND. ``pfail_final_mpfp`` (and ``pfail_0c_final_mpfp``) is 1 where
+the figure comes from the final MPFP and 0 otherwise, and the bench says on
+its error stream which case it took. Only a broken footer reaches either
+case: as built, the settled VGND lies 440 mV or more below the 1e-9 bias.
 
 Steps 4 to 7 are also run at 200, 300 and 400 mV, and twice more near the
-bias where the final beta is 6, which gives ``vgnd_1e9_final_mv``. The run
-fails unless the final beta falls strictly from the settled to the 1e-9
-bias. The Pfail over lifetime and ``pfail_all_aged`` come from the
+bias where the final beta is 6, which gives ``vgnd_1e9_final_mv`` (the
+search starts from the full procedure's points below the 1e-9 bias: the
+settled VGND, or the three curve biases where steps 4 to 7 did not run
+there). The run fails unless the final beta falls strictly from the settled
+to the 1e-9 bias, where it ran at the settled VGND. The Pfail over lifetime and ``pfail_all_aged`` come from the
 re-linearised margins with other defect counts, without more ngspice runs.
 
 Steps 4, 5 and the extra starts differ from a plain re-linearisation at the

@@ -180,19 +180,32 @@ footer_clamp_pmos (same         model bench at ss_cold, 70 C and    VGND settles
 folder)                         0 C                                 494.3 mV (0 C), and the bench stopped
                                                                     in its 0 C search ("source stepping
                                                                     failed") with no figure
+footer_vgnd_pin                 model bench at ss_cold, 70 C and    VGND settles at 1,059.9 mV (70 C),
+                                0 C                                 where no cell holds, so Pfail is 1 and
+                                                                    retention_pfail fails; 896.5 mV at 0 C,
+                                                                    Pfail 0.80 from the first estimate;
+                                                                    snm_error 0.04 mV as built (kept as a
+                                                                    fault)
 ==============================  ==================================  =========================================
 
-None of the three footer slips tried moves a model row past its limit.
+None of the three slips of the clamp moves a model row past its limit.
 With the clamp off, the sleep switch's own leakage holds VGND at 258.6 mV at
 ss, 70 C, well below the 549 mV where the model's Pfail reaches 1e-9, so no
-slip of the clamp alone can reach the limit. The footer fault that must fail
-a model row is therefore not built and stays on the pending list. Two of
-the three runs stopped in the model's 0 C search near a VGND of 490 mV,
-which the sign-off counts as no catch, and which shows that the model's
-search does not converge there (Retention failure model, Section 8).
-The model runs were made in a copy of the project with the patch applied
-and ``make netlists``, with
-``signoff sim signoff/sram.toml model --corner ss_cold --samples 0``.
+slip of the clamp alone can reach the limit. The footer has two devices and
+three pins (VGND, RELEASE, VSS), and RELEASE is at VSS in power-down, so no
+slip of one device can pull VGND up either: the other device holds it below
+about 270 mV. Only a slip that cuts both devices from VGND or from VSS
+lifts VGND past the 1e-9 bias. The footer's VGND pin labelled VGDN is such
+a slip, and it is the fault kept in signoff/sram.toml. Its first run
+stopped the model at the array step with no figure, which the sign-off
+counts as no catch; the model now gives Pfail 1 for an array that has lost
+a value (design note 20), and the run in the table is with that model. Two
+of the clamp runs stopped in the model's 0 C search near a VGND of 490 mV,
+which shows that the model's search does not converge there (Retention
+failure model, Section 8). The model runs were made in a copy of the
+project with the patch applied and ``make netlists``, with
+``signoff sim signoff/sram.toml model --corner ss_cold --samples 0``; the
+footer_vgnd_pin run took 174 s of CPU.
 
 The SAE fault is a slip that the column bench only just catches, through
 one mismatch sample, because the sense amplifier still resolves a 44 mV

@@ -6,13 +6,19 @@
 CORNERS   := ss_cold,ff_hot,sf_cold,fs_hot
 CROSSINGS := ss_cold_high,ss_hot,ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: sweep crossings weak-cell
+.PHONY: sweep sweep-mismatch crossings weak-cell
 
 # Every word, both patterns, every other corner; mismatch stays with the
 # 16-word rows
 sweep: all
 	signoff sim signoff/sram.toml function --out $(BUILD)/sweep --corner $(CORNERS) \
 	    --at words=64 --at pattern=0,1 --samples 0
+
+# Every word, both patterns, under the two mismatch samples of row
+# function_mismatch, at its typical corner
+sweep-mismatch: all
+	signoff sim signoff/sram.toml function --out $(BUILD)/sweep_mismatch --corner tt \
+	    --at words=64 --at pattern=0,1 --samples 2
 
 # Each block's shortest bench at the crossings of the ranges
 crossings: all

@@ -123,10 +123,13 @@ class TemperatureRun:
 
     def run(self):
         self.settled, self.current, self.separation = decks.array_point(
-            self.folder, self.header, self.cells, self.temperature, self.vdd)
+            self.folder, self.header, self.cells, self.temperature)
+        self.held = decks.holds(self.vdd, self.settled, self.separation)
 
-        # grid and settled bias, linearised at zero shift
-        self.biases = sorted(set(float(bias) for bias in VGND_GRID) | {self.settled})
+        # grid and settled bias, linearised at zero shift; an array that lost a
+        # value has no margin at its settled bias to take
+        self.biases = sorted(set(float(bias) for bias in VGND_GRID)
+                             | ({self.settled} if self.held else set()))
         cases = []
         for index, bias in enumerate(self.biases):
             cases += procedure.difference_cases(f"g{index}", bias, np.zeros(len(DEVICES)))
@@ -139,12 +142,46 @@ class TemperatureRun:
 
         betas = [beta for _, _, _, beta in self.grid]
         self.target = procedure.crossing(self.biases, betas)
-        procedure.check_monotone(self.biases, betas, self.settled, self.target)
 
+        # The full procedure runs at a settled bias below the 1e-9 bias. Above
+        # it Pfail exceeds 1e-9 whatever the search would give, and the shifts
+        # there close both lobes, so the first estimate is printed instead.
+        self.at_settled = None
+        self.settled_grid = self.grid[self.biases.index(self.settled)] if self.held else None
+        below = self.held and self.settled < self.target
+        if below:
+            procedure.check_monotone(self.biases, betas, self.settled, self.target)
         self.at_target = self.procedure_at("x", self.target)
-        settled_grid = self.grid[self.biases.index(self.settled)]
-        self.at_settled = self.procedure_at("s", self.settled, settled_grid[1:3])
+        if below:
+            self.at_settled = self.procedure_at("s", self.settled, self.settled_grid[1:3])
         return self
+
+    def settled_beta(self):
+        """Beta at the settled bias (final MPFP, or first estimate above the 1e-9 bias).
+
+        None where the array lost a value.
+        """
+        if not self.held:
+            return None
+        if self.at_settled is None:
+            return self.settled_grid[3]
+        return self.at_settled["beta"]
+
+    def pfail_text(self):
+        """Bit Pfail at the settled bias: 1 where the unshifted array lost a value."""
+        beta = self.settled_beta()
+        return "1" if beta is None else procedure.pfail_text(beta)
+
+    def note(self):
+        """Where the settled Pfail does not come from the final MPFP, why (text)."""
+        where = f"at {self.temperature:g} C the array settles to VGND {1000 * self.settled:.1f} mV"
+        if not self.held:
+            return (f"{where} and a cell keeps only {1000 * self.separation:.1f} mV of "
+                    f"{1000 * (self.vdd - self.settled):.1f} mV: Pfail 1")
+        if self.at_settled is None:
+            return (f"{where}, above the {1000 * self.target:.1f} mV 1e-9 bias: "
+                    f"Pfail from the first estimate")
+        return None
 
     def curve(self):
         """Full procedure at CURVE_BIASES, for the datasheet curve."""
@@ -194,20 +231,25 @@ def main():
     _, read_slopes = procedure.sensitivities(lobes, "read")
 
     hot = TemperatureRun(folder, header, cells, temperature, vdd, shifts, record).run()
-    target_final = hot.final_target()
-    hot.curve()
-    finals = sorted((result["vgnd"], result["beta"]) for result in hot.points.values())
-    procedure.check_monotone([point[0] for point in finals], [point[1] for point in finals],
-                             hot.settled, hot.target)
+    # the search needs a full-procedure point below the target: the settled
+    # bias, or the datasheet curve's biases where the array lost a value there
+    if hot.at_settled is not None:
+        target_final = hot.final_target()
+        hot.curve()
+    else:
+        hot.curve()
+        target_final = hot.final_target()
+    if hot.at_settled is not None:
+        finals = sorted((result["vgnd"], result["beta"]) for result in hot.points.values())
+        procedure.check_monotone([point[0] for point in finals], [point[1] for point in finals],
+                                 hot.settled, hot.target)
     cold = TemperatureRun(folder, header, cells, COLD_C, vdd, shifts, record).run()
-
-    # all six devices aged, from the re-linearised modes at the settled bias
-    beta_all_aged = procedure.beta_of(procedure.cell_shifts(devices, aged=DEVICES), hot.at_settled)
 
     # lifetime at the settled bias and the full procedure's point nearest to 1e-9
     near_target = min(hot.points.values(), key=lambda result: abs(result["vgnd"] - target_final))
+    lifetimes = [("settled", hot.at_settled)] if hot.at_settled is not None else []
     years_rows = []
-    for bias, result in (("settled", hot.at_settled), ("1e-9", near_target)):
+    for bias, result in lifetimes + [("1e-9", near_target)]:
         for years in YEARS:
             scale = aging.defect_scale(years)
             beta = procedure.beta_of(procedure.cell_shifts(devices, scale), result)
@@ -219,26 +261,36 @@ def main():
     # ------------------------------------------------------------------------------
 
     out = Printer()
-    settled = hot.at_settled
-    out.text("pfail", procedure.pfail_text(settled["beta"]))
-    out("beta", settled["beta"], ".3f")
-    out.text("pfail_all_aged", procedure.pfail_text(beta_all_aged))
+    out.text("pfail", hot.pfail_text())
+    if hot.held:
+        out("beta", hot.settled_beta(), ".3f")
+    if hot.at_settled is not None:
+        # all six devices aged, from the re-linearised modes at the settled bias
+        beta_all_aged = procedure.beta_of(procedure.cell_shifts(devices, aged=DEVICES),
+                                          hot.at_settled)
+        out.text("pfail_all_aged", procedure.pfail_text(beta_all_aged))
     out("snm_error_mv", hot.at_target["error"])
     out("vgnd_settled_mv", 1000 * hot.settled)
     out("vgnd_1e9_mv", 1000 * hot.target)
     out("vgnd_1e9_final_mv", 1000 * target_final)
-    out.text("pfail_0c", procedure.pfail_text(cold.at_settled["beta"]))
-    out("beta_0c", cold.at_settled["beta"], ".3f")
+    out.text("pfail_0c", cold.pfail_text())
+    if cold.held:
+        out("beta_0c", cold.settled_beta(), ".3f")
     out("vgnd_settled_0c_mv", 1000 * cold.settled)
     out("vgnd_1e9_0c_mv", 1000 * cold.target)
 
+    out("pfail_final_mpfp", int(hot.at_settled is not None), "d")
+    out("pfail_0c_final_mpfp", int(cold.at_settled is not None), "d")
+    out("array_held", int(hot.held), "d")
     out("array_current_na", 1e9 * hot.current, ".4f")
     out("array_min_separation_mv", 1000 * hot.separation)
+    out("array_held_0c", int(cold.held), "d")
     out("array_current_0c_na", 1e9 * cold.current, ".4f")
     out("array_min_separation_0c_mv", 1000 * cold.separation)
-    out("hold_margin_mv", settled["fresh_margin"])
-    for device, slope in zip(DEVICES, settled["slopes"]):
-        out(f"hold_sens_{device.lower()}", slope, ".4f")
+    if hot.held:
+        out("hold_margin_mv", hot.settled_grid[1])
+        for device, slope in zip(DEVICES, hot.settled_grid[2]):
+            out(f"hold_sens_{device.lower()}", slope, ".4f")
     out("read_snm_mv", read_snm)
     for device, slope in zip(DEVICES, read_slopes):
         out(f"read_sens_{device.lower()}", slope, ".4f")
@@ -246,6 +298,8 @@ def main():
     points = [("1e9", hot.at_target), ("settled", hot.at_settled),
               ("1e9_0c", cold.at_target), ("settled_0c", cold.at_settled)]
     for name, result in points:
+        if result is None:
+            continue
         out(f"beta_first_{name}", result["beta_first"], ".3f")
         for mode_name, mode in result["modes"].items():
             out(f"beta_mode_{mode_name}_{name}", mode["beta"], ".3f")
@@ -291,6 +345,9 @@ def main():
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     out("model_cpu_s", sum(item.ru_utime + item.ru_stime for item in usage), ".1f")
     print("\n".join(out.lines))
+    for run in (hot, cold):
+        if run.note():
+            print(f"model: {run.note()}", file=sys.stderr)
     return 0
 
 

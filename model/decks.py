@@ -143,7 +143,7 @@ def parse_print(output):
     return values
 
 
-def array_point(folder, header, netlist, temperature, vdd):
+def array_point(folder, header, netlist, temperature):
     """Settled VGND (V), supply current (A) and the smallest stored separation (V)."""
     output = run(folder, f"array_{temperature:g}c", array_deck(header, netlist, temperature), temperature)
     values = parse_print(output)
@@ -160,11 +160,16 @@ def array_point(folder, header, netlist, temperature, vdd):
             if q is None or qb is None:
                 raise SimulationError(f"array at {temperature:g} C: no q or qb of cell {row},{column}")
             separations.append((q - qb) if stores_high(row, column) else (qb - q))
-    smallest = min(separations)
-    if smallest < HOLD_FRACTION * (vdd - vgnd):
-        raise SimulationError(f"array at {temperature:g} C: a cell holds only {1000 * smallest:.1f} mV "
-                              f"of {1000 * (vdd - vgnd):.1f} mV")
-    return vgnd, -values["i(vsupply)"], smallest
+    return vgnd, -values["i(vsupply)"], min(separations)
+
+
+def holds(vdd, vgnd, separation):
+    """True where the smallest stored separation keeps HOLD_FRACTION of VDD - VGND.
+
+    An array below it has lost a value with no mismatch and no aging at all,
+    so its bit Pfail is 1 at that bias (a footer cut from VGND does this).
+    """
+    return separation >= HOLD_FRACTION * (vdd - vgnd)
 
 
 # ------------------------------------------------------------------------------

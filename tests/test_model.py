@@ -16,6 +16,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
 import aging  # noqa: E402
+import bench  # noqa: E402
 import decks  # noqa: E402
 import netlist  # noqa: E402
 import procedure  # noqa: E402
@@ -369,3 +370,87 @@ def test_log_temperature_must_match(tmp_path, monkeypatch):
     log = "Doing analysis at TEMP = 0.000000\nError: no such vector\n"
     with pytest.raises(decks.SimulationError):
         decks.run(tmp_path, "deck", "title\n", 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Array in power-down
+# ------------------------------------------------------------------------------
+
+def array_log(vgnd, q_high, q_low, current=-2.0e-8, swap=None, drop=None):
+    """A printed operating point of the checkerboard: q_high on each stored 1."""
+    lines = [f"vgnd = {vgnd:.6e}", f"i(vsupply) = {current:.6e}"]
+    for row in range(decks.ROWS):
+        for column in range(decks.COLUMNS):
+            high, low = q_high, q_low
+            if (row, column) == swap:
+                high, low = low, high
+            q, qb = (high, low) if decks.stores_high(row, column) else (low, high)
+            for node, value in (("q", q), ("qb", qb)):
+                if (row, column, node) != drop:
+                    lines.append(f"xc{row}_{column}.{node} = {value:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def printed(monkeypatch):
+    logs = {}
+    monkeypatch.setattr(decks, "run", lambda folder, name, deck, temperature: logs["text"])
+    return logs
+
+
+def test_array_point_reads_the_smallest_separation(tmp_path, printed):
+    printed["text"] = array_log(0.106, 1.08, 0.106)
+    vgnd, current, separation = decks.array_point(tmp_path, "h", "n", 70.0)
+    assert (vgnd, current) == (pytest.approx(0.106), pytest.approx(2.0e-8))
+    assert separation == pytest.approx(0.974)
+    assert decks.holds(1.08, vgnd, separation)
+
+    # one cell flipped, in either store
+    for swap in ((0, 0), (0, 1)):
+        printed["text"] = array_log(0.106, 1.08, 0.106, swap=swap)
+        _, _, separation = decks.array_point(tmp_path, "h", "n", 70.0)
+        assert separation == pytest.approx(-0.974)
+        assert not decks.holds(1.08, 0.106, separation)
+
+
+def test_array_point_without_a_node_raises(tmp_path, printed):
+    printed["text"] = array_log(0.106, 1.08, 0.106, drop=(3, 4, "qb"))
+    with pytest.raises(decks.SimulationError):
+        decks.array_point(tmp_path, "h", "n", 70.0)
+    printed["text"] = "vgnd = 0.1\n"
+    with pytest.raises(decks.SimulationError):
+        decks.array_point(tmp_path, "h", "n", 70.0)
+
+
+def test_holds_takes_its_fraction_of_the_retention_voltage():
+    # 0.9 of 1.08 - 0.1 V is 0.882 V
+    assert decks.holds(1.08, 0.1, 0.883)
+    assert not decks.holds(1.08, 0.1, 0.881)
+    assert not decks.holds(1.08, 0.1, 0.441)
+    # VDD and VGND in the other order would hold any separation
+    assert not decks.holds(1.08, 0.1, 0.5)
+    # a footer cut from VGND: VGND floats to 1.06 V and the lobes merge
+    assert not decks.holds(1.08, 1.06, 0.0)
+
+
+def settled_run(held, at_settled=None, first_beta=None):
+    run = bench.TemperatureRun.__new__(bench.TemperatureRun)
+    run.temperature, run.vdd, run.settled, run.separation, run.target = 70.0, 1.08, 0.9, 0.18, 0.55
+    run.held, run.at_settled = held, at_settled
+    run.settled_grid = (0.9, 12.0, np.zeros(6), first_beta)
+    return run
+
+
+def test_settled_pfail_by_its_source():
+    # lost array
+    run = settled_run(False)
+    assert run.settled_beta() is None and run.pfail_text() == "1"
+    assert "Pfail 1" in run.note()
+    # final MPFP, not the first estimate
+    run = settled_run(True, {"beta": 6.0}, first_beta=2.0)
+    assert float(run.pfail_text()) == pytest.approx(9.866e-10, rel=1e-3)
+    assert run.note() is None
+    # above the 1e-9 bias: the first estimate
+    run = settled_run(True, None, first_beta=2.0)
+    assert float(run.pfail_text()) == pytest.approx(0.02275, rel=1e-3)
+    assert "first estimate" in run.note()

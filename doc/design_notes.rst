@@ -413,3 +413,22 @@ flagged (``pfail_final_mpfp`` 0) and said on the error stream (Retention
 failure model, Section 4). The run on the cut footer then prints Pfail 1 at
 70 C and 0.80 at 0 C, with the same 1e-9 biases and SNM error as the footer
 as built, and retention_pfail fails.
+
+
+21. One 64-word run under mismatch stopped in its last cycle
+=============================================================
+
+``make sweep-mismatch`` ran all 64 words at the typical corner under the two
+mismatch samples of CI. Five runs read every word back; pattern 0 under
+sample 2 stopped at 2,711.29 ns with "Timestep too small" at the internal
+node of the control's clock buffer, 1.3 ns after a clock edge, the same
+time and node when run again. The same deck at ``trtol=5`` and at
+``trtol=1`` ran to its end with 0 wrong bits (Runs outside CI, Section 1),
+so the cause is the function bench's loose truncation tolerance on that one
+mismatch instance, not the circuit.
+
+Fix: none in the bench. CI's function runs at ``trtol=7`` have not stopped,
+and in the hand runs ``trtol=5`` took 24 minutes against 20 to the stop and
+``trtol=1`` 40 minutes, which CI's function bench would pay at every run. The
+record gives the stopped run and both reruns; a stop of this kind in CI
+fails the row, since a run with no figure counts as not measured.

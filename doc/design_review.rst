@@ -33,9 +33,9 @@ marked *not run yet* belongs to a part that is still on the pending list
      - In Wake and Power-down, sleep, precharge and ready are decoded from the
        second synchroniser stage, so ready rises at the second edge. RELEASE
        alone sees pd_req directly.
-     - retention.wake_ns with a host register stage (row wake at ss_cold).
-       The sequencer bench sweeping pd_req across the clock period is not run
-       yet.
+     - retention.wake_ns with a host register stage (row wake at ss_cold),
+       and the seq_bench bench, which sweeps pd_req from 0.1 to 19.9 ns in
+       0.1 ns steps (doc/sequencer.rst Section 6): 0 failures.
    * - 2
      - At the final MPFP the linear margin is zero by construction, and an
        unsigned butterfly margin never goes below zero, so a cell that has
@@ -44,15 +44,17 @@ marked *not run yet* belongs to a part that is still on the pending list
      - Signed margins, negative when a lobe closes. ngspice is driven to 0.9,
        1.0 and 1.1 times the MPFP shifts and must give a positive, near-zero
        and negative margin.
-     - tests/test_snm_margin.py (a removed lobe must read negative). The
-       model bench is not built yet.
+     - tests/test_snm_margin.py (a removed lobe must read negative), and the
+       model bench, whose ngspice margins at 0.9, 1.0 and 1.1 times the final
+       MPFP are 20.10, -0.04 and -209.17 mV (finding 12).
    * - 3
      - The hand estimate treated the aging shift as Gaussian. The 1e-9 point
        of a pull-down's shift is 434 mV, not 348 mV.
      - high
      - The estimate uses the exact compound-Poisson tail.
-     - tests/test_hand_mpfp.py (the tail of 26.1 defects of 5 mV). The
-       locked row retention_pfail needs the model, which is not built yet.
+     - tests/test_hand_mpfp.py (the tail of 26.1 defects of 5 mV), and
+       tests/test_model.py (the model's tail against its closed form at the
+       1e-9 point, 434 mV), which the model bench uses for retention_pfail.
    * - 4
      - Whole-macro runs overran the 30-minute run limit and the CI time. A
        256-cycle run cost 60 to 85 CPU-minutes, and default tolerances put a
@@ -61,7 +63,9 @@ marked *not run yet* belongs to a part that is still on the pending list
      - All 64 words at typical only, 16 words elsewhere, one pattern a run,
        reltol=1e-3 with trtol=1, and the first whole-macro run timed before
        any bench length or time limit was set.
-     - The timed runs of doc/cost.rst and CI's wall time.
+     - The timed runs of doc/cost.rst and CI's wall time. ``make sweep`` and
+       ``make sweep-mismatch`` write and read all 64 words at every corner
+       and under mismatch (doc/records.rst Section 1).
    * - 5
      - rst_n released with pd_req high, or pd_req raised during Wake, left the
        sequencer in Wake with the footer released after the host stopped the
@@ -70,8 +74,8 @@ marked *not run yet* belongs to a part that is still on the pending list
      - Wake goes to Sleep when req is high, and the request synchroniser
        resets to the request.
      - The startup bench enters power-down from a running macro. The
-       sequencer bench cases (release with pd_req high, a pulse in Wake, a
-       brown-out in Power-down) are not run yet.
+       seq_bench bench runs release with pd_req high, a pulse in Wake and a
+       brown-out in Power-down (doc/sequencer.rst Section 6): 0 failures.
    * - 6
      - The inverse pass read each word the cycle after its write, so a cell
        flipped by a later half-selected write in its row was never read.
@@ -99,8 +103,8 @@ marked *not run yet* belongs to a part that is still on the pending list
      - medium
      - The footer is sized at the lowest retention voltage over 0 to 70 C.
      - doc/mpfp_estimate.rst (VGND at 0 C and 70 C at ss) and the retention
-       bench's VGND figure at every corner. The model's cold Pfail figure is
-       not built yet.
+       bench's VGND figure at every corner, and the model's cold figure
+       (Pfail 2.95e-31 at the settled 138.9 mV at ss, 1.08 V, 0 C).
    * - 9
      - The stretch leakage figure scaled typical leakage by too little, so
        the plan's own budget gave about 1 uA against 500 nA at ff, 1.32 V,

@@ -20,9 +20,10 @@ otherwise.
 CI writes and reads all 64 words, both patterns, at the typical corner
 alone (row function_tt), and 16 words, one in every row, at the other
 corners and under mismatch. ``make sweep`` writes and reads all 64 words with
-both patterns at the four other corners. Mismatch stays with the 16-word runs
-(row function_mismatch), because a 64-word run costs about 40 minutes of CPU.
-The results are given in the following table.
+both patterns at the four other corners, and ``make sweep-mismatch`` does the
+same at the typical corner under the two mismatch samples of row
+function_mismatch, because a 64-word run costs about 20 to 40 minutes of CPU.
+The results of ``make sweep`` are given in the following table.
 
 =========  =======  =====  ============  ===============
 Corner     Pattern  Wrong  Access (ns)   Active current
@@ -45,6 +46,39 @@ about five other ngspice runs. The command was:
 .. code-block:: sh
 
    make sweep
+
+The results of ``make sweep-mismatch`` (typical corner, 1.2 V, 27 C, seeds 1
+and 2 as in CI) are given in the following table. Sample 0 is the nominal
+run that the command makes beside the two samples.
+
+=========  =======  ======  =====  ============  ===============
+Corner     Pattern  Sample  Wrong  Access (ns)   Active current
+                            bits                 (uA)
+=========  =======  ======  =====  ============  ===============
+tt         0        0       0      1.683         75.80
+tt         0        1       0      1.704         75.91
+tt         0        2       --     --            --
+tt         1        0       0      1.685         75.87
+tt         1        1       0      1.705         75.91
+tt         1        2       0      1.685         76.12
+=========  =======  ======  =====  ============  ===============
+
+Pattern 0 under sample 2 stopped 2,711.29 ns into its 2,732 ns run, in its
+last cycle, with "Timestep too small" at the control's clock buffer
+(``xdut.xctrl.xckbuf.net1``), 1.3 ns after a rising clock edge, so the
+command ended with an error and that run has no figures. A second run of
+the same deck stopped at the same time and node. The deck was then run by
+hand with the bench's ``.option trtol=7`` changed to 5 and to 1 (the
+reference of doc/cost.rst Section 5), and judged by
+``benches/memcheck.py function`` on its output: 0 wrong bits at both, access
+1.658 ns and 1.622 ns, 75.78 and 75.91 uA. The stop is therefore one of the
+integrator and not of the circuit (design note 21). The six runs of the
+command took about 31 minutes on eight cores; the three hand runs took 20,
+24 and 40 minutes of one core each. The command was:
+
+.. code-block:: sh
+
+   make sweep-mismatch
 
 2. Crossings of the ranges
 ==========================

@@ -90,7 +90,7 @@ The runs are:
 Every figure of A and B comes from ngspice, except the model's (Python on
 ngspice runs of the extracted bitcell) and the sequencer's (Icarus,
 SymbiYosys and the stock OpenROAD flow). Runs outside CI (all 64 words at
-every corner, the crossings of the ranges and one weakened cell) are
+every corner and under mismatch, the crossings of the ranges and one weakened cell) are
 recorded with their commands in doc/records.rst.
 
 The function figures at each corner (run A, extracted leaves, pattern 1) are

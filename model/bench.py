@@ -236,13 +236,12 @@ def main():
     if hot.at_settled is not None:
         target_final = hot.final_target()
         hot.curve()
-    else:
-        hot.curve()
-        target_final = hot.final_target()
-    if hot.at_settled is not None:
         finals = sorted((result["vgnd"], result["beta"]) for result in hot.points.values())
         procedure.check_monotone([point[0] for point in finals], [point[1] for point in finals],
                                  hot.settled, hot.target)
+    else:
+        hot.curve()
+        target_final = hot.final_target()
     cold = TemperatureRun(folder, header, cells, COLD_C, vdd, shifts, record).run()
 
     # lifetime at the settled bias and the full procedure's point nearest to 1e-9

@@ -194,3 +194,11 @@ The same test on a clean clone of commit 083ed6b, which differs from 10a471a
 in documents, signoff/pending and recorded fault patches under tests/cases,
 took 2,531 s (42.2 minutes). Both configurations ended SIGNOFF PASS, and
 every figure of both was equal to the earlier run's.
+
+The same test on a clean clone of commit fbdd36c, which adds the footer's
+fault (one more model run in the macro's fault check, 170 s for its two
+faults) and the model's handling of an array that lost a value, took 2,884 s
+(48.1 minutes), with nothing else running. Both configurations ended
+SIGNOFF PASS, each with its two faults caught, the 222 unit tests passed,
+and every figure of both configurations was equal to the earlier runs'. These
+are the figures of the README's run A.

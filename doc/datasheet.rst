@@ -222,7 +222,7 @@ runs R, S, P and M and redraws the plots of Section 7.
 Run  Command
 ===  ========================================================================
 A    CI's ``signoff run signoff/sram.toml`` on a clean clone at commit
-     10a471a (CPU cost record, Section 7)
+     fbdd36c (CPU cost record, Section 7)
 B    CI's ``signoff run signoff/column.toml`` in the same run
 R    ``signoff sim benches/datasheet/sram.toml reset --corner tt --samples 0``
 S    ``signoff sim signoff/sram.toml snm --corner ss_cold --at temp=70

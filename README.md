@@ -78,11 +78,10 @@ that made it.
 
 The runs are:
 
-- A: CI's `signoff run signoff/sram.toml` on a clean clone at commit 10a471a
-  (doc/cost.rst Section 7), which caught the planted sequencer fault and
-  ended SIGNOFF PASS, with the items of signoff/pending still open (the
-  footer fault that must move a model figure, 64 words under mismatch, and
-  the stretch power-down row)
+- A: CI's `signoff run signoff/sram.toml` on a clean clone at commit fbdd36c
+  (doc/cost.rst Section 7), which caught the planted footer and sequencer
+  faults and ended SIGNOFF PASS, with the stretch power-down row, which gates
+  nothing, the one item of signoff/pending still open
 - B: CI's `signoff run signoff/column.toml` in the same run, which also found
   zero DRC errors and an LVS match for the column and each of its five leaves,
   caught the planted layout and control faults and ended SIGNOFF PASS

@@ -8,8 +8,7 @@ CROSSINGS := ss_cold_high,ss_hot,ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
 .PHONY: sweep sweep-mismatch crossings weak-cell
 
-# Every word, both patterns, every other corner; mismatch stays with the
-# 16-word rows
+# Every word, both patterns, every other corner, without mismatch
 sweep: all
 	signoff sim signoff/sram.toml function --out $(BUILD)/sweep --corner $(CORNERS) \
 	    --at words=64 --at pattern=0,1 --samples 0

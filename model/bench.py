@@ -344,9 +344,8 @@ def main():
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     out("model_cpu_s", sum(item.ru_utime + item.ru_stime for item in usage), ".1f")
     print("\n".join(out.lines))
-    for run in (hot, cold):
-        if run.note():
-            print(f"model: {run.note()}", file=sys.stderr)
+    for note in filter(None, (hot.note(), cold.note())):
+        print(f"model: {note}", file=sys.stderr)
     return 0
 
 

@@ -202,3 +202,9 @@ faults) and the model's handling of an array that lost a value, took 2,884 s
 SIGNOFF PASS, each with its two faults caught, the 222 unit tests passed,
 and every figure of both configurations was equal to the earlier runs'. These
 are the figures of the README's run A.
+
+A last run of the same test on a clean clone of commit 2b0dac7, which differs
+from fbdd36c in two rearrangements of the model bench's main routine and in
+documents, took 2,822 s (47.0 minutes). Both configurations ended SIGNOFF
+PASS with their two faults caught each, and both tables of figures were
+equal to those of fbdd36c.

@@ -236,16 +236,14 @@ def function(folder, vdd, pattern, words):
 
 def retention(folder, vdd, pattern, words):
     wave = Wave(load(folder / "retention.txt"), vdd)
-    operating = load(folder / "retention_op.txt", timed=False)
-    if "xdut.vgnd" not in operating or "release" not in operating:
-        raise BenchError("operating point lacks VGND or RELEASE")
-    vgnd_dc = float(operating["xdut.vgnd"][0]) * 1e3
+    # The run starts from its operating point, solved with only the stored
+    # nodes held, so its first point is VGND's DC value.
+    vgnd_dc = wave.at("xdut.vgnd", 0.0) * 1e3
     end = s.HOLD_NS
     figures = {
         "release_start_v": wave.at("release", 0.0),
         "release_end_v": wave.at("release", end),
         "vgnd_dc_mv": vgnd_dc,
-        "vgnd_start_mv": wave.at("xdut.vgnd", 0.0) * 1e3,
         "vgnd_end_mv": wave.at("xdut.vgnd", end) * 1e3,
     }
     window = (1000.0, end - 500.0)
@@ -264,9 +262,9 @@ def retention(folder, vdd, pattern, words):
     for moment in ("start", "end"):
         if figures[f"release_{moment}_v"] > RELEASE_LOW * vdd:
             guard.append(f"RELEASE is not low at the {moment} of the hold")
-        if abs(figures[f"vgnd_{moment}_mv"] - vgnd_dc) > VGND_GUARD_MV:
-            guard.append(f"VGND at the {moment} of the hold is off its DC value by more than "
-                         f"{VGND_GUARD_MV:g} mV")
+    if abs(figures["vgnd_end_mv"] - vgnd_dc) > VGND_GUARD_MV:
+        guard.append(f"VGND at the end of the hold is off its DC value by more than "
+                     f"{VGND_GUARD_MV:g} mV")
     order = s.run_words(words)
     if any(read["word"] != order[index % len(order)] for index, read in enumerate(reads)):
         guard.append("the reads do not follow the run's word order from the first one")

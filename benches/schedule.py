@@ -13,9 +13,11 @@ CYCLE_NS = 20.0
 FIRST_EDGE_NS = 10.0
 EDGE_NS = 0.1
 
-# function and startup: accesses begin once ready has had time to rise
-RESET_RELEASE_NS = 25.0
+# startup: accesses begin once ready has had time to rise after reset
 FIRST_ACCESS_EDGE = 8
+
+# function: the sequencer starts in Active, so accesses begin at once
+FUNCTION_FIRST_EDGE = 1
 
 # retention: hold, then the clock restarts and pd_req falls after an edge
 HOLD_NS = 10000.0

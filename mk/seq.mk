@@ -1,5 +1,5 @@
 # ==============================================================================
-# seq.mk  Sequencer synthesis, netlist and power-down state
+# seq.mk  Sequencer synthesis, netlist and held states
 # ==============================================================================
 
 SEQ_DIR   := $(BUILD)/seq
@@ -8,7 +8,7 @@ SEQ_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 
 .PHONY: seq
 all: seq
-seq: $(SEQ_DIR)/sram_seq.spice $(SEQ_DIR)/sram_seq_powerdown.ic
+seq: $(SEQ_DIR)/sram_seq.spice $(SEQ_DIR)/sram_seq_powerdown.ic $(SEQ_DIR)/sram_seq_active.ic
 
 # ------------------------------------------------------------------------------
 # Synthesis
@@ -26,5 +26,8 @@ $(SEQ_DIR)/sram_seq.v $(SEQ_DIR)/sram_seq_stat.txt &: rtl/sram_seq.sv scripts/se
 $(SEQ_DIR)/sram_seq.spice: $(SEQ_DIR)/sram_seq.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py --cells $(SEQ_CELLS) $< $@
 
-$(SEQ_DIR)/sram_seq_powerdown.ic: $(SEQ_DIR)/sram_seq.v scripts/seq_powerdown_ic.py scripts/verilog_to_spice.py
-	$(PYTHON) scripts/seq_powerdown_ic.py --cells $(SEQ_CELLS) $< $@
+$(SEQ_DIR)/sram_seq_powerdown.ic: $(SEQ_DIR)/sram_seq.v scripts/seq_state_ic.py scripts/verilog_to_spice.py
+	$(PYTHON) scripts/seq_state_ic.py --cells $(SEQ_CELLS) --state power-down $< $@
+
+$(SEQ_DIR)/sram_seq_active.ic: $(SEQ_DIR)/sram_seq.v scripts/seq_state_ic.py scripts/verilog_to_spice.py
+	$(PYTHON) scripts/seq_state_ic.py --cells $(SEQ_CELLS) --state active $< $@

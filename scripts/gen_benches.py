@@ -10,6 +10,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import schedule as s  # noqa: E402
 
 TMAX_NS = 5.0
+# Holds with the clock stopped take steps of up to this; the retention and
+# startup figures at tt were the same as with 5 ns (doc/cost.rst).
+HOLD_TMAX_NS = 50.0
 INPUT_PINS = ["ce", "we"] + [f"a{i}" for i in range(6)] + [f"din{i}" for i in range(s.BITS)]
 
 LEVELS = {0: "0", 1: "{vdd}", "P": "{vdd*pattern}", "NP": "{vdd*(1-pattern)}"}
@@ -107,20 +110,13 @@ def cells():
                 yield row, s.GROUPS * bit + group, f"xdut.xslice{bit}.xcol{group}.xcell{row}"
 
 
-def cell_ic(value_of):
-    lines = []
-    for row, column, node in cells():
-        symbol = value_of(row, column)
-        other = COMPLEMENT[symbol]
-        lines.append(f".ic v({node}.q)={LEVELS[symbol]} v({node}.qb)={LEVELS[other]}")
-    return "\n".join(lines)
-
-
 def cell_high_ic(value_of):
     """Hold only each cell's high node, so that the low node settles at VGND.
 
     Holding the low node at 0 V would drain VGND through the on pull-down
-    while the operating point is solved."""
+    while the operating point is solved. ngspice also pays for every held
+    node in every iteration of the operating point, so holding one node of
+    each cell halves that cost."""
     lines = [".param held_pattern = {pattern}"]
     for pattern in (0, 1):
         lines.append(".if (held_pattern == 0)" if pattern == 0 else ".else")
@@ -146,13 +142,6 @@ def register_ic(word):
         node = f"xdut.xctrl.{name}"
         lines.append(f".ic v({node}.net5)={LEVELS[value]} v({node}.net2)={LEVELS[1 - value]}")
     return "\n".join(lines)
-
-
-# The DC reference of VGND is the operating point of a separate analysis,
-# solved with only the stored nodes held. A plain op is no use here, because
-# ngspice applies no .ic to it and gmin stepping drops every .nodeset, which
-# leaves the cells and flops metastable.
-DC_REFERENCE = "tran 0.1n 0.1n\nwrdata retention_op.txt v(xdut.vgnd) v(release)\ndestroy all"
 
 
 # ------------------------------------------------------------------------------
@@ -204,8 +193,15 @@ def control(name, before=""):
     return "\n".join(lines)
 
 
-def tran(stop_ns):
-    return f".tran 0.1n {stop_ns:.1f}n 0 {TMAX_NS:g}n"
+# The plain Newton solve of the operating point failed on the macro at tt
+# after its 100 iterations, which cost several times a transient iteration
+# each because every held node is enforced row by row, and gmin stepping then
+# solved it. The decks go to gmin stepping at once (doc/cost.rst).
+OPERATING_POINT = ".option noopiter"
+
+
+def tran(stop_ns, tmax_ns=TMAX_NS):
+    return f".tran 0.1n {stop_ns:.1f}n 0 {tmax_ns:g}n"
 
 
 # ------------------------------------------------------------------------------
@@ -214,7 +210,7 @@ def tran(stop_ns):
 
 def function_block(words):
     ops = s.function_ops(words)
-    first = s.FIRST_ACCESS_EDGE
+    first = s.FUNCTION_FIRST_EDGE
     last_edge = first + len(ops)
     edges = [s.edge_ns(k) for k in range(last_edge + 1)]
     changes = access_changes(ops, first)
@@ -228,8 +224,8 @@ def function_block(words):
 def function_deck():
     out = [banner("function.sp", "function bench of the retention SRAM macro")]
     out.append(COMMON.format(supplies=STEADY))
-    out.append("* sequencer inputs")
-    out.append(driver("rst_n", pwl(0, [(s.RESET_RELEASE_NS, 1)])))
+    out.append("* sequencer inputs, which keep it in Active")
+    out.append(driver("rst_n", pwl(1, [])))
     out.append(driver("pd_req", pwl(0, [])))
     out.append("")
     out.append("* host accesses")
@@ -240,12 +236,17 @@ def function_deck():
     out.append(function_block(16))
     out.append(".endif")
     out.append("")
-    out.append("* preload with the complement of the pattern")
-    out.append(cell_ic(lambda row, column: bit_symbol((row + column) % 2, invert=True)))
+    out.append("* Active from the start, since reset and the wake are the startup and")
+    out.append("* retention benches' cases; cells preloaded with the complement of the")
+    out.append("* pattern, and the input registers with the idle inputs")
+    out.append(".include build/seq/sram_seq_active.ic")
+    out.append(cell_high_ic(lambda row, column: bit_symbol((row + column) % 2, invert=True)))
+    out.append(register_ic(0))
     out.append("")
     out.append("* The default truncation tolerance reads the access time at ss_cold")
     out.append("* 2.7% longer than trtol=1 in 55% of the time (doc/cost.rst).")
     out.append(".option trtol=7")
+    out.append(OPERATING_POINT)
     out.append(control("function"))
     out.append(".end")
     return "\n".join(out) + "\n"
@@ -308,7 +309,7 @@ def retention_block(words):
         parts.append(f".nodeset v({node}.q)={LEVELS[symbol]} v({node}.qn)={LEVELS[other]}")
     # The host keeps reading until the end. The run covers one edge more than
     # the reads need, so a request that misses its edge still reads every word.
-    parts.append(tran(s.edge_ns(last_edge, origin) + s.CYCLE_NS))
+    parts.append(tran(s.edge_ns(last_edge, origin) + s.CYCLE_NS, HOLD_TMAX_NS))
     return "\n".join(parts)
 
 
@@ -341,7 +342,8 @@ def retention_deck():
     out.append("* against 100 ns, currents over the hold), so this bench runs at the")
     out.append("* default truncation tolerance, checked against trtol=1 (doc/cost.rst).")
     out.append(".option trtol=7")
-    out.append(control("retention", before=DC_REFERENCE))
+    out.append(OPERATING_POINT)
+    out.append(control("retention"))
     out.append(".end")
     return "\n".join(out) + "\n"
 
@@ -392,7 +394,7 @@ def startup_deck():
     out.append("* or without damping, stopped with \"timestep too small\" in the")
     out.append("* control's clock buffer during the ramp (design note 17).")
     out.append(".option trtol=7")
-    out.append(tran(s.edge_ns(wake_last, origin) + 2.0))
+    out.append(tran(s.edge_ns(wake_last, origin) + 2.0, HOLD_TMAX_NS))
     out.append("")
     out.append(control("startup"))
     out.append(".end")

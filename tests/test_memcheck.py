@@ -128,10 +128,15 @@ def test_retention_release_high_fails():
     assert "RELEASE" in stderr
 
 
-def test_retention_without_operating_point_fails(tmp_path):
-    (tmp_path / "retention.txt").write_text((CASES / "retention_good" / "retention.txt").read_text())
+def test_retention_without_vgnd_fails(tmp_path):
+    lines = (CASES / "retention_good" / "retention.txt").read_text().splitlines()
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if name != "v(xdut.vgnd)"]
+    assert len(keep) == len(names) - 1
+    rows = [" ".join(line.split()[index] for index in keep) for line in lines]
+    (tmp_path / "retention.txt").write_text("\n".join(rows) + "\n")
     environment = dict(os.environ, SIGNOFF_VDD="1.2", SIGNOFF_PATTERN="0", SIGNOFF_WORDS="16")
     result = subprocess.run([sys.executable, str(SCRIPT), "retention", str(tmp_path)],
                             env=environment, capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
-    assert "retention_op.txt" in result.stderr
+    assert "xdut.vgnd" in result.stderr

@@ -173,7 +173,7 @@ def retention_case(name, vgnd_end=0.150, release_high=False, delay=2.0,
     traces["pd_req"].step(request, 0.0)
     traces["release"].points = [(0.0, VDD if release_high else 0.0)]
     traces["release"].step(request + 0.3, VDD)
-    traces["xdut.vgnd"].points = [(0.0, 0.150), (s.HOLD_NS - 100.0, 0.150),
+    traces["xdut.vgnd"].points = [(0.0, 0.1502), (100.0, 0.150), (s.HOLD_NS - 100.0, 0.150),
                                   (s.HOLD_NS, vgnd_end), (request, vgnd_end),
                                   (request + 1.0, 0.0)]
     traces["ready"].step(s.edge_ns(s.REQUEST_EDGE + 2 + late, origin) + 0.3, VDD)
@@ -186,9 +186,6 @@ def retention_case(name, vgnd_end=0.150, release_high=False, delay=2.0,
     clock(traces, last, origin)
     folder = HERE / name
     write(folder / "retention.txt", traces, POWER_DOWN, s.edge_ns(last, origin) + 2.0)
-    with (folder / "retention_op.txt").open("w") as out:
-        out.write(" vdda v(xdut.vgnd) v(release)\n")
-        out.write(f" {VDD:.9e} {0.1502:.9e} {0.0:.9e}\n")
 
 
 def main():

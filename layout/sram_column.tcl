@@ -59,137 +59,145 @@ proc newcell {name} {
 # ------------------------------------------------------------------------------
 # Bitcell
 # ------------------------------------------------------------------------------
-# Contacts on the top and bottom edges are centred on the edge, so a copy
-# mirrored about that edge lands on the same shapes.
+# Contacts on the edges are centred on the edge, so a copy mirrored about that
+# edge lands on the same shapes. The word-line pads on the side edges span the
+# heights of both access gates, so the same shapes meet whether the next
+# column is mirrored or not. Every shape has its image through the cell
+# centre, the supply ties and VSS lines included, so that BL and BLB see the
+# same surroundings.
 
-set cellW 5.00
+set cellW 4.62
 set cellH 1.20
 
 newcell sram_bitcell
 
-rect nwell 1.78 -0.46 3.22 1.66
+rect nwell 1.59 -0.46 3.03 1.66
 
 # pull-down and access strip
-twin ndiff 1.17 -0.15 1.47 0.71
-twin ndiff 1.17  0.71 1.32 1.05
-twin ndiff 1.17  1.05 1.47 1.35
+twin ndiff 0.98 -0.15 1.28 0.71
+twin ndiff 0.98  0.71 1.13 1.05
+twin ndiff 0.98  1.05 1.28 1.35
 
 # pull-up strip
-twin pdiff 2.09 -0.15 2.39 0.15
-twin pdiff 2.09  0.15 2.24 0.44
-twin pdiff 2.09  0.44 2.39 0.74
+twin pdiff 1.90 -0.15 2.20 0.15
+twin pdiff 1.90  0.15 2.05 0.44
+twin pdiff 1.90  0.44 2.20 0.74
 
 # substrate and well ties
-rect psd 0.34 -0.21 0.84 0.21
-rect nsd 2.60 -0.17 2.98 0.17
+twin psd 0.25 -0.25 0.65 0.25
+rect nsd 2.41 -0.17 2.79 0.17
 
 # inverter gate with its pad beside the opposite storage node
-twin poly 0.99 0.24 3.32 0.37
-twin poly 3.02 0.24 3.32 0.65
+twin poly 0.80 0.24 3.13 0.37
+twin poly 2.83 0.24 3.13 0.65
 
-# word-line gate with its pad at the cell edge
-twin poly 0.04 0.80 1.50 0.96
-twin poly 0.04 0.45 0.34 0.96
+# word-line gate with its pad on the side edge
+twin poly -0.15 0.80 1.31 0.96
+twin poly -0.15 0.24 0.15 0.96
 
 # contacts
-twincut ndc 1.32 0.00
-twincut ndc 1.32 0.56
-twincut ndc 1.32 1.20
-twincut pdc 2.24 0.00
-twincut pdc 2.24 0.59
-twincut pc  1.83 0.70
-twincut pc  0.19 0.60
-cut psc 0.69 0.00
-cut nsc 2.79 0.00
+twincut ndc 1.13 0.00
+twincut ndc 1.13 0.56
+twincut ndc 1.13 1.20
+twincut pdc 2.05 0.00
+twincut pdc 2.05 0.59
+twincut pc  1.64 0.70
+twincut pc  0.00 0.60
+twincut psc 0.50 0.00
+cut nsc 2.60 0.00
 
 # first metal
-twin m1 1.19 -0.15 1.88 0.15
-twin m1 1.19  0.48 2.37 0.67
-twin m1 1.75  0.64 1.91 0.83
-twin m1 1.16  1.04 1.48 1.36
-twin m1 2.11 -0.15 2.94 0.15
-twin m1 0.03  0.44 0.35 0.76
-rect m1 0.54 -0.16 0.84 0.16
+twin m1  1.00 -0.15 1.69 0.15
+twin m1  1.00  0.48 2.18 0.67
+twin m1  1.56  0.64 1.72 0.83
+twin m1  0.97  1.04 1.29 1.36
+twin m1  1.92 -0.15 2.75 0.15
+twin m1 -0.16  0.44 0.16 0.76
+twin m1  0.35 -0.16 0.65 0.16
 
 # bit lines and supplies
-twin m2 1.22 -0.15 1.42 1.35
-twin m2 1.63 -0.15 1.83 1.35
-twin m2 0.00  0.41 0.38 0.79
-rect m2 2.11 -0.15 2.89 1.35
-rect m2 0.59 -0.15 0.79 1.35
+twin m2  1.03 -0.15 1.23 1.35
+twin m2  1.44 -0.15 1.64 1.35
+twin m2 -0.19  0.41 0.19 0.79
+twin m2  0.40 -0.15 0.60 1.35
+rect m2  1.92 -0.15 2.70 1.35
 
 # word line and ground straps
-rect m3 0.04 0.45 4.96 0.75
-twin m3 1.58 -0.15 3.42 0.15
+rect m3 -0.15 0.45 [expr {$cellW + 0.15}] 0.75
+twin m3  1.39 -0.15 3.23 0.15
 
-twincut via1 1.73 0.00
-twincut via1 1.32 1.20
-twincut via1 2.79 0.00
-twincut via1 0.19 0.60
-twincut via2 0.19 0.60
-twincut via2 1.73 0.00
-twincut via2 3.27 0.00
-cut via1 0.69 0.00
+twincut via1 1.54 0.00
+twincut via1 1.13 1.20
+twincut via1 2.60 0.00
+twincut via1 0.00 0.60
+twincut via1 0.50 0.00
+twincut via2 0.00 0.60
+twincut via2 1.54 0.00
+twincut via2 3.08 0.00
 
-pin BL       m2 1.22 0.40 1.42 0.80
-pin BLB      m2 3.58 0.40 3.78 0.80
-pin WL       m3 2.30 0.45 2.70 0.75
-pin VDDARRAY m2 2.11 0.40 2.89 0.80
-pin VGND     m3 2.30 -0.15 2.70 0.15
-pin VSS      m2 0.59 0.40 0.79 0.80
-pin Q        m1 1.50 0.48 1.70 0.64
-pin QB       m1 3.30 0.56 3.50 0.72
+pin BL       m2 1.03 0.40 1.23 0.80
+pin BLB      m2 3.39 0.40 3.59 0.80
+pin WL       m3 2.11 0.45 2.51 0.75
+pin VDDARRAY m2 1.92 0.40 2.70 0.80
+pin VGND     m3 2.11 -0.15 2.51 0.15
+pin VSS      m2 0.40 0.40 0.60 0.80
+pin VSS      m2 4.02 0.40 4.22 0.80
+pin Q        m1 1.31 0.48 1.51 0.64
+pin QB       m1 3.11 0.56 3.31 0.72
 
 gds write $out/sram_bitcell.gds
 
 # ------------------------------------------------------------------------------
 # Precharge
 # ------------------------------------------------------------------------------
-# Drawn upward from the edge it shares with the top bitcell. The well starts
-# 0.46 um up so that it clears the bitcell's N+ diffusion on that edge.
+# Drawn upward from the edge it shares with the top bitcell. The well spans
+# the full width, so that it merges with the wells of the neighbours, and
+# starts 0.49 um up to keep 0.24 um from the bitcell's substrate tie on that
+# edge (NW.f). Over the bitcell's own well it starts at 0.46 to meet it.
 
 newcell sram_precharge
 
-rect nwell 0.86 0.46 4.14 2.96
+rect nwell 0.00 0.49 $cellW 2.96
+rect nwell 1.59 0.46 3.03 0.49
 
 # equaliser, then the two bit-line pull-ups sharing the supply contact
-rect pdiff 1.98 0.80 3.02 1.10
-rect pdiff 1.17 1.50 3.83 2.00
-rect nsd   2.28 2.33 2.72 2.67
+rect pdiff 1.79 0.80 2.83 1.10
+rect pdiff 0.98 1.50 3.64 2.00
+rect nsd   2.09 2.33 2.53 2.67
 
-rect poly 2.435 0.62 2.565 1.37
-rect poly 1.845 1.24 1.975 2.18
-rect poly 3.025 1.24 3.155 2.18
-rect poly 0.35  1.24 3.155 1.37
-rect poly 0.35  1.155 0.65 1.455
+rect poly 2.245 0.62 2.375 1.37
+rect poly 1.655 1.24 1.785 2.18
+rect poly 2.835 1.24 2.965 2.18
+rect poly 0.16  1.24 2.965 1.37
+rect poly 0.16  1.155 0.46 1.455
 
-cut pdc 2.13 0.95
-cut pdc 2.87 0.95
-cut pdc 1.32 1.75
-cut pdc 2.50 1.75
-cut pdc 3.68 1.75
-cut nsc 2.50 2.50
-cut pc  0.50 1.305
+cut pdc 1.94 0.95
+cut pdc 2.68 0.95
+cut pdc 1.13 1.75
+cut pdc 2.31 1.75
+cut pdc 3.49 1.75
+cut nsc 2.31 2.50
+cut pc  0.31 1.305
 
-rect m1 1.17 0.80 2.26 1.10
-rect m1 2.74 0.80 3.83 1.10
-rect m1 1.16 1.59 1.48 1.91
-rect m1 2.34 1.59 2.66 1.91
-rect m1 3.52 1.59 3.84 1.91
-rect m1 2.34 2.34 2.66 2.66
+rect m1 0.98 0.80 2.07 1.10
+rect m1 2.55 0.80 3.64 1.10
+rect m1 0.97 1.59 1.29 1.91
+rect m1 2.15 1.59 2.47 1.91
+rect m1 3.33 1.59 3.65 1.91
+rect m1 2.15 2.34 2.47 2.66
 
-rect m2 1.22 -0.15 1.42 1.90
-rect m2 3.58 -0.15 3.78 1.90
-rect m2 2.11 -0.15 2.89 2.60
+rect m2 1.03 -0.15 1.23 1.90
+rect m2 3.39 -0.15 3.59 1.90
+rect m2 1.92 -0.15 2.70 2.60
 
-foreach {x y} {1.32 0.95  3.68 0.95  1.32 1.75  2.50 1.75  3.68 1.75  2.50 2.50} {
+foreach {x y} {1.13 0.95  3.49 0.95  1.13 1.75  2.31 1.75  3.49 1.75  2.31 2.50} {
     cut via1 $x $y
 }
 
-pin PRE_N    m1 0.34 1.145 0.66 1.465
-pin BL       m2 1.22 0.20 1.42 0.60
-pin BLB      m2 3.58 0.20 3.78 0.60
-pin VDDARRAY m2 2.11 0.20 2.89 0.60
+pin PRE_N    m1 0.15 1.145 0.47 1.465
+pin BL       m2 1.03 0.20 1.23 0.60
+pin BLB      m2 3.39 0.20 3.59 0.60
+pin VDDARRAY m2 1.92 0.20 2.70 0.60
 
 gds write $out/sram_precharge.gds
 
@@ -197,66 +205,76 @@ gds write $out/sram_precharge.gds
 # Column mux leg
 # ------------------------------------------------------------------------------
 # Drawn downward from the edge it shares with the bottom bitcell. The
-# periphery well (VDD) keeps 1.85 um from the array well (NW.b1 is 1.8 um).
+# periphery well (VDD) keeps 1.85 um from the array well (NW.b1 is 1.8 um)
+# and spans the full width so that it merges with the wells of the
+# neighbours.
 
 newcell sram_colmux
 
-rect nwell 0.86 -4.36 4.14 -2.31
+rect nwell 0.00 -4.36 $cellW -2.31
 
 # NMOS pair on SEL, PMOS pair on SEL_N, same columns of contacts
 foreach {bottom top diff} {-1.37 -0.77 ndiff  -3.22 -2.62 pdiff} {
-    rect $diff 1.17 $bottom 2.35 $top
-    rect $diff 2.65 $bottom 3.83 $top
+    rect $diff 0.98 $bottom 2.16 $top
+    rect $diff 2.46 $bottom 3.64 $top
 }
-rect psd 0.34 -1.28 0.84 -0.86
-rect nsd 2.28 -4.12 2.72 -3.78
+rect psd 0.15 -1.28 0.65 -0.86
+rect nsd 2.09 -4.12 2.53 -3.78
 
 foreach {top bar} {-0.59 -1.62  -2.44 -3.47} {
-    rect poly 1.655 $bar 1.785 $top
-    rect poly 3.215 $bar 3.345 $top
-    rect poly 1.655 $bar 4.35 [expr {$bar + 0.13}]
-    rect poly 4.05 [expr {$bar - 0.085}] 4.35 [expr {$bar + 0.215}]
+    rect poly 1.465 $bar 1.595 $top
+    rect poly 3.025 $bar 3.155 $top
+    rect poly 1.465 $bar 4.16 [expr {$bar + 0.13}]
+    rect poly 3.86 [expr {$bar - 0.085}] 4.16 [expr {$bar + 0.215}]
 }
 
 foreach {y type} {-1.07 ndc  -2.92 pdc} {
-    foreach x {1.32 2.20 2.80 3.68} {
+    foreach x {1.13 2.01 2.61 3.49} {
         cut $type $x $y
         rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     }
 }
-cut psc 0.69 -1.07
-cut nsc 2.50 -3.95
-cut pc  4.20 -1.555
-cut pc  4.20 -3.405
-rect m1 0.53 -1.23 0.85 -0.91
+cut psc 0.50 -1.07
+cut nsc 2.31 -3.95
+cut pc  4.01 -1.555
+cut pc  4.01 -3.405
+rect m1 0.34 -1.23 0.66 -0.91
 
-rect m2 1.22 -3.07 1.42 0.15
-rect m2 3.58 -3.07 3.78 0.15
-rect m2 0.59 -4.36 0.79 0.15
+rect m2 1.03 -3.07 1.23 0.15
+rect m2 3.39 -3.07 3.59 0.15
+rect m2 0.40 -4.36 0.60 0.15
 
-# data lines jog to the sense amplifier's columns below
-rect m2 2.10 -3.89 2.30 -0.92
-rect m2 2.10 -3.89 3.15 -3.69
-rect m2 2.85 -4.36 3.15 -3.69
-rect m2 2.70 -3.48 2.90 -0.92
-rect m2 2.70 -3.48 4.83 -3.28
-rect m2 4.53 -4.36 4.83 -3.28
+# The bitcell's second VSS line runs beside BLB as the first runs beside BL,
+# and a Metal1 strap joins the two.
+rect m2 [expr {$cellW - 0.60}] -3.07 [expr {$cellW - 0.40}] 0.15
+rect m1 0.34 -0.65 [expr {$cellW - 0.34}] -0.35
+cut via1 0.50 -0.50
+cut via1 [expr {$cellW - 0.50}] -0.50
+
+# Data lines jog out to the sense amplifier's columns below, which stand
+# 1.68 um apart about the cell centre.
+rect m2 1.91 -3.48 2.11 -0.92
+rect m2 1.32 -3.48 2.11 -3.28
+rect m2 1.32 -4.36 1.62 -3.28
+rect m2 2.51 -3.48 2.71 -0.92
+rect m2 2.51 -3.48 3.30 -3.28
+rect m2 3.00 -4.36 3.30 -3.28
 
 foreach y {-1.07 -2.92} {
-    foreach x {1.32 2.20 2.80 3.68} {
+    foreach x {1.13 2.01 2.61 3.49} {
         cut via1 $x $y
     }
 }
-cut via1 0.69 -1.07
+cut via1 0.50 -1.07
 
-pin SEL   m1 4.04 -1.715 4.36 -1.395
-pin SEL_N m1 4.04 -3.565 4.36 -3.245
-pin VDD   m1 0.00 -4.10 5.00 -3.80
-pin BL    m2 1.22 -0.50 1.42 -0.20
-pin BLB   m2 3.58 -0.50 3.78 -0.20
-pin DL    m2 2.85 -4.36 3.15 -4.10
-pin DLB   m2 4.53 -4.36 4.83 -4.10
-pin VSS   m2 0.59 -0.50 0.79 -0.20
+pin SEL   m1 3.85 -1.715 4.17 -1.395
+pin SEL_N m1 3.85 -3.565 4.17 -3.245
+pin VDD   m1 0.00 -4.10 $cellW -3.80
+pin BL    m2 1.03 -0.50 1.23 -0.20
+pin BLB   m2 3.39 -0.50 3.59 -0.20
+pin DL    m2 1.32 -4.36 1.62 -4.10
+pin DLB   m2 3.00 -4.36 3.30 -4.10
+pin VSS   m2 0.40 -0.50 0.60 -0.20
 
 gds write $out/sram_colmux.gds
 
@@ -953,10 +971,13 @@ proc repin {cell name x y} {
 # ------------------------------------------------------------------------------
 # The mux's top edge is y = 0. Row i from the bottom holds xcell(15-i),
 # flipped on odd rows so that each pair of rows shares its edge contacts.
-# The sense amplifier (10 um wide) is centred under the array with its top
-# VDD rail (0.46 um) over the mux's, and the write driver abuts it below.
+# The sense amplifier (10 um wide) is placed so that its DL and DLB columns
+# (8.00 and 9.68 um from its left edge) stand symmetric about the bit lines,
+# with its top VDD rail (0.46 um) over the mux's, and the write driver abuts
+# it below.
 
-set senseX  -5.00
+set senseX  [expr {$cellW / 2 - 8.84}]
+set senseR  [expr {$senseX + 10.00}]
 set senseY  [expr {-3.85 - [height sram_sense_amp]}]
 set writeY  [expr {$senseY - [height sram_write_driver]}]
 
@@ -977,7 +998,7 @@ for {set row 0} {$row < 16} {incr row} {
         place sram_bitcell xcell$index 0 [expr {$row * $cellH}]
     }
     set y [expr {$row * $cellH}]
-    pin WL$index m3 2.30 [expr {$y + 0.45}] 2.70 [expr {$y + 0.75}]
+    pin WL$index m3 2.11 [expr {$y + 0.45}] 2.51 [expr {$y + 0.75}]
 }
 set arrayTop [expr {16 * $cellH}]
 place sram_precharge    xpre 0 $arrayTop
@@ -985,33 +1006,73 @@ place sram_sense_amp    xsa  $senseX $senseY
 place sram_write_driver xwd  $senseX $writeY
 
 # VSS down the left side to the rail shared by the sense amplifier and driver
-rect m2 -5.50 -2.20 0.79 -2.00
-rect m2 -5.50 [expr {$senseY + 0.08}] -5.30 -2.00
-rect m1 -5.55 $senseY -5.00 [expr {$senseY + 0.46}]
-cut via1 -5.40 [expr {$senseY + 0.23}]
+rect m2 [expr {$senseX - 0.50}] -2.20 0.60 -2.00
+rect m2 [expr {$senseX - 0.50}] [expr {$senseY + 0.08}] [expr {$senseX - 0.30}] -2.00
+rect m1 [expr {$senseX - 0.55}] $senseY $senseX [expr {$senseY + 0.46}]
+cut via1 [expr {$senseX - 0.40}] [expr {$senseY + 0.23}]
 
 # VDD down the right side to the driver's bottom rail
-rect m1  5.00 -4.31 5.60 -3.85
-rect m1  5.00 $writeY 5.60 [expr {$writeY + 0.46}]
-rect m2  5.25 [expr {$writeY + 0.08}] 5.55 -3.93
-cut via1 5.40 -4.08
-cut via1 5.40 [expr {$writeY + 0.23}]
+rect m1 $senseR -4.31 [expr {$senseR + 0.60}] -3.85
+rect m1 $senseR $writeY [expr {$senseR + 0.60}] [expr {$writeY + 0.46}]
+rect m2 [expr {$senseR + 0.25}] [expr {$writeY + 0.08}] [expr {$senseR + 0.55}] -3.93
+cut via1 [expr {$senseR + 0.40}] -4.08
+cut via1 [expr {$senseR + 0.40}] [expr {$writeY + 0.23}]
 
-pin BL       m2  1.22   9.80   1.42  10.20
-pin BLB      m2  3.58   9.80   3.78  10.20
-pin VDDARRAY m2  2.11   9.80   2.89  10.20
-pin VGND     m2  1.63   9.80   1.83  10.20
-pin VSS      m2  0.59   9.80   0.79  10.20
-pin PRE_N    m1  0.34 [expr {$arrayTop + 1.145}] 0.66 [expr {$arrayTop + 1.465}]
-pin SEL      m1  4.04  -1.715  4.36  -1.395
-pin SEL_N    m1  4.04  -3.565  4.36  -3.245
-pin VDD      m2  5.25 -10.20   5.55  -9.80
-pin DL       m2  2.85  -4.36   3.15  -4.10
-pin DLB      m2  4.53  -4.36   4.83  -4.10
+pin BL       m2  1.03   9.80   1.23  10.20
+pin BLB      m2  3.39   9.80   3.59  10.20
+pin VDDARRAY m2  1.92   9.80   2.70  10.20
+pin VGND     m2  1.44   9.80   1.64  10.20
+pin VSS      m2  0.40   9.80   0.60  10.20
+pin PRE_N    m1  0.15 [expr {$arrayTop + 1.145}] 0.47 [expr {$arrayTop + 1.465}]
+pin SEL      m1  3.85  -1.715  4.17  -1.395
+pin SEL_N    m1  3.85  -3.565  4.17  -3.245
+pin VDD      m2 [expr {$senseR + 0.25}] -10.20 [expr {$senseR + 0.55}] -9.80
+pin DL       m2  1.32  -4.36   1.62  -4.10
+pin DLB      m2  3.00  -4.36   3.30  -4.10
 repin sram_sense_amp    SAE  $senseX $senseY
 repin sram_sense_amp    DOUT $senseX $senseY
 repin sram_write_driver DIN  $senseX $writeY
 repin sram_write_driver WEN  $senseX $writeY
 
 gds write $out/sram_critical_column.gds
+
+# ------------------------------------------------------------------------------
+# Tiles
+# ------------------------------------------------------------------------------
+# Odd columns are mirrored about their left edge and odd rows about their
+# bottom edge, as in the array, so that neighbours meet on shared edges. The
+# tiles are only checked for DRC.
+
+proc orientation {column row} {
+    return [lindex {{} v h 180} [expr {2 * ($column % 2) + $row % 2}]]
+}
+
+proc place_tiled {cell name column row y} {
+    global cellW
+    set x [expr {($column + $column % 2) * $cellW}]
+    place $cell $name $x $y [orientation $column $row]
+}
+
+proc place_cells {columns rows} {
+    global cellH
+    for {set column 0} {$column < $columns} {incr column} {
+        for {set row 0} {$row < $rows} {incr row} {
+            set y [expr {($row + $row % 2) * $cellH}]
+            place_tiled sram_bitcell xcell${column}_$row $column $row $y
+        }
+    }
+}
+
+newcell sram_tile_bitcell
+place_cells 4 2
+gds write $out/sram_tile_bitcell.gds
+
+newcell sram_tile_slice
+place_cells 4 2
+for {set column 0} {$column < 4} {incr column} {
+    place_tiled sram_colmux    xmux$column $column 0 0
+    place_tiled sram_precharge xpre$column $column 0 [expr {2 * $cellH}]
+}
+gds write $out/sram_tile_slice.gds
+
 quit -noprompt

@@ -15,7 +15,11 @@ mux leg below, and the slice's sense amplifier and write driver under the mux.
 It is drawn by ``layout/sram_column.tcl`` in Magic under the kit's ordinary
 logic rules, and ``make layout`` writes one GDS for each leaf and one for the
 column into build/layout. Every leaf passes the kit's DRC deck and LVS on its
-own, and so does the column (``signoff run signoff/column.toml``).
+own, and so does the column (``signoff run signoff/column.toml``). The sense
+amplifier is placed so that its DL and DLB columns stand symmetric about the
+bit lines, and the mux leg's data lines jog out to them by equal lengths.
+
+The picture below is drawn from the column's GDS by ``make layout-png``.
 
 .. image:: sram_critical_column.png
    :width: 160px
@@ -23,34 +27,67 @@ own, and so does the column (``signoff run signoff/column.toml``).
 The cell sizes are given below (signoff's bounding-box figures, from the
 extracted layout).
 
-==================  ==============  ========================================
-Cell                Area (um2)      Note
-==================  ==============  ========================================
-sram_bitcell        10.6            5.00 x 1.20 um pitch (6.0 um2); the box
-                                    includes N-well that overlaps the
-                                    neighbours
-sram_precharge      11.8
-sram_colmux         22.6
-sram_sense_amp      131.3           10.00 x 13.10 um, serves four columns
-sram_write_driver   48.1            10.00 x 4.78 um
-sram_critical_column 489.4          11.15 x 43.89 um
-==================  ==============  ========================================
+====================  ==========  ========================================
+Cell                  Area (um2)  Note
+====================  ==========  ========================================
+sram_bitcell          10.6        4.62 x 1.20 um pitch (5.54 um2); the box
+                                  includes N-well and edge contacts that
+                                  overlap the neighbours
+sram_precharge        14.4
+sram_colmux           20.8
+sram_sense_amp        131.3       10.00 x 13.10 um, serves four columns
+sram_write_driver     48.1        10.00 x 4.78 um
+sram_critical_column  521.9       11.89 x 43.89 um
+====================  ==========  ========================================
 
 2. Bitcell
 ==========
 
-The cell is point-symmetric and 5.00 um wide by 1.20 um high. Contacts on its
-top and bottom edges are centred on the edge, so each pair of rows is mirrored
-about the edge it shares and the two rows use the same contacts. BL, BLB,
-VDDARRAY, VGND and VSS run vertically on Metal2, and the word line runs
-across the cell on Metal3. VGND is strapped on Metal3 at each edge. Each cell
-carries its own substrate tie on VSS and N-well tie on VDDARRAY, shared with
-the mirrored neighbour, so every cell stands alone in DRC (LU.b) and LVS.
-The storage nodes are labelled Q and QB on Metal1, so that benches can preset
-and probe them in the extraction.
+The cell is 4.62 um wide by 1.20 um high. Every shape but the N-well tie has
+its image through the cell centre, so BL and BLB meet the same devices and
+wires: each has VGND beside it towards the centre and a VSS line 0.43 um away
+towards the side edge. Contacts on the top and bottom edges are centred on the
+edge, so each pair of rows is mirrored about the edge it shares and the two
+rows use the same contacts. The word-line contact stack (poly pad, contact,
+Metal1, Via1, Metal2 and Via2) is centred on each side edge and shared with
+the neighbouring column. Its poly pad spans the heights of both access gates,
+so the neighbours meet on the same shapes whether the next column is mirrored
+or not. BL, BLB, VDDARRAY, VGND and the two VSS lines run vertically on
+Metal2, and the word line runs across the cell on Metal3. VGND is strapped on
+Metal3 at each edge. Each cell carries two substrate ties on VSS, at opposite
+corners, and an N-well tie on VDDARRAY, each shared with the mirrored
+neighbour, so every cell stands alone in DRC (LU.b) and LVS. The storage nodes
+are labelled Q and QB on Metal1, so that benches can preset and probe them in
+the extraction.
 
 The pull-down sources are on VGND, which taps nothing. Only VSS ties the
-substrate, so VGND and VSS stay two nets in the extraction.
+substrate, so VGND and VSS stay two nets in the extraction. In the mux leg the
+second VSS line continues beside BLB as far as BLB runs, and a Metal1 strap
+joins it to the first.
+
+The precharge and mux n-wells span the full cell width, so the wells of
+neighbouring columns merge. The precharge well starts 0.49 um above the array
+edge to keep 0.24 um from the bitcell's substrate tie there (NW.f).
+
+The loads on the bit lines of the extracted column are given below. They are
+measured by ``make bitline-load`` (``scripts/bitline_load.py``), a 1 MHz AC
+analysis of the extracted column at tt, 1.2 V and 27 C with both lines at VDD,
+the word lines, precharge, sense amplifier and write driver off, and the mux
+leg off or on. The target fails if BL and BLB differ by more than 2% of the
+smaller load.
+
+==========  =========  ==========  ==========
+Mux leg     BL (fF)    BLB (fF)    Imbalance
+==========  =========  ==========  ==========
+off         12.97      13.11       1.1%
+on          22.51      22.83       1.5%
+==========  =========  ==========  ==========
+
+With the mux leg off, BLB carries 0.14 fF more than BL: 0.09 fF of junction,
+because a column of sixteen rows has nine BLB drain contacts against eight on
+BL and the two at its ends are not shared, and 0.05 fF of wire. With the mux
+leg on, the rest comes from the data lines, whose wires differ by 0.23 fF in
+the extraction (DL 6.68 fF, DLB 6.91 fF).
 
 3. Sense amplifier and write driver
 ===================================
@@ -77,3 +114,12 @@ spaces on the column's GDS (rows lu_b and wide_metal_space). The planted
 layout fault (``tests/faults/layout_bitline_contact.patch``) leaves out the
 bitcell's BLB via and must fail LVS. Antenna and density rules are not run,
 because signoff runs neither on these cells.
+
+A leaf that is clean alone can still break spacing rules at its neighbour's
+edge, so ``make tiles`` draws two tiles with the same script and runs the
+kit's main and maximal KLayout decks on each, on one thread: a 4 by 2 tile of
+bitcells (sram_tile_bitcell) and a 4-column slice of two rows with precharge
+and mux legs (sram_tile_slice). Odd columns are mirrored about their left edge
+and odd rows about their bottom edge, as in the array. Any marker fails the
+target (``scripts/drc_count.py``). Both tiles are clean, and stay clean with
+the columns repeated without mirroring.

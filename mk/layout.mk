@@ -12,7 +12,7 @@ KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
 PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png tiles bitline-load
-all: layout
+all: layout tiles bitline-load
 layout: $(LAYOUT_GDS)
 
 # ------------------------------------------------------------------------------
@@ -56,7 +56,7 @@ tiles: $(TILE_GDS) scripts/drc_count.py
 # ------------------------------------------------------------------------------
 
 # BL and BLB must carry the same load within 2%, mux leg off and on.
-bitline-load: $(LAYOUT_GDS) scripts/bitline_load.py
+bitline-load: $(LAYOUT_GDS) $(NETLISTS) scripts/bitline_load.py
 	signoff extract signoff/column.toml sram_critical_column --to $(BUILD)/extracted
 	$(PYTHON_EXE) scripts/bitline_load.py $(BUILD)/extracted/sram_critical_column.spice \
 	    --dir $(BUILD)/bitline_load --max-imbalance 2

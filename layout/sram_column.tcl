@@ -62,9 +62,8 @@ proc newcell {name} {
 # Contacts on the edges are centred on the edge, so a copy mirrored about that
 # edge lands on the same shapes. The word-line pads on the side edges span the
 # heights of both access gates, so the same shapes meet whether the next
-# column is mirrored or not. Every shape has its image through the cell
-# centre, the supply ties and VSS lines included, so that BL and BLB see the
-# same surroundings.
+# column is mirrored or not. Every shape but the N-well tie has its image
+# through the cell centre, so that BL and BLB carry equal loads.
 
 set cellW 4.62
 set cellH 1.20

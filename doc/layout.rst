@@ -70,7 +70,7 @@ neighbouring columns merge. The precharge well starts 0.49 um above the array
 edge to keep 0.24 um from the bitcell's substrate tie there (NW.f).
 
 The loads on the bit lines of the extracted column are given below. They are
-measured by ``make bitline-load`` (``scripts/bitline_load.py``), a 1 MHz AC
+measured by ``make bitline-load`` (``scripts/bitline_load.py``), a 100 MHz AC
 analysis of the extracted column at tt, 1.2 V and 27 C with both lines at VDD,
 the word lines, precharge, sense amplifier and write driver off, and the mux
 leg off or on. The target fails if BL and BLB differ by more than 2% of the
@@ -80,7 +80,7 @@ smaller load.
 Mux leg     BL (fF)    BLB (fF)    Imbalance
 ==========  =========  ==========  ==========
 off         12.97      13.11       1.1%
-on          22.51      22.83       1.5%
+on          22.50      22.83       1.5%
 ==========  =========  ==========  ==========
 
 With the mux leg off, BLB carries 0.14 fF more than BL: 0.09 fF of junction,

@@ -6,7 +6,7 @@
                         [--max-imbalance PCT]
 
 Measures the capacitance on BL and on BLB of CELL (the drawn column, from
-its extraction) by a 1 MHz AC analysis in ngspice at the precharged state:
+its extraction) by a 100 MHz AC analysis in ngspice at the precharged state:
 both lines at VDD, word lines, precharge, sense amplifier and write driver
 off, with the mux leg off and then on. Prints bl_off_ff, blb_off_ff,
 imbalance_off_pct and the same with _on, where the imbalance is the
@@ -21,7 +21,9 @@ import re
 import subprocess
 import sys
 
-FREQUENCY = 1e6
+# High enough that leakage through the off mux leg at a fast, hot corner
+# (about 5% of the load at 1 MHz at ff, 70 C) does not count as load
+FREQUENCY = 100e6
 OSDI = ["psp103.osdi", "psp103_nqs.osdi"]
 
 # Port of the cell to the deck's node, and whether it is a control input
@@ -216,9 +218,9 @@ def main(argv=None):
         blb = values[f"c_blb_{state}"]
         share = imbalance(bl, blb)
         worst = max(worst, share)
-        print(f"bl_{state}_ff {bl:.3f}")
-        print(f"blb_{state}_ff {blb:.3f}")
-        print(f"imbalance_{state}_pct {share:.2f}")
+        print(f"bl_{state}_ff = {bl:.3f}")
+        print(f"blb_{state}_ff = {blb:.3f}")
+        print(f"imbalance_{state}_pct = {share:.2f}")
     if args.max_imbalance is not None and worst > args.max_imbalance:
         print(f"bitline_load: imbalance {worst:.2f}% above {args.max_imbalance:g}%", file=sys.stderr)
         return 1

@@ -22,7 +22,7 @@ def run(tmp_path, case, *extra):
                             capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
-        name, value = line.split()
+        name, value = line.split(" = ")
         figures[name] = float(value)
     return result.returncode, figures, result.stderr
 

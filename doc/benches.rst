@@ -59,7 +59,7 @@ column      The extracted critical column (signoff/column.toml), driven by      
 ==========  ==================================================================  =========================
 
 The column bench loads each word line with fifteen more pairs of access
-gates and fifteen cells' wire (28.2 fF, from the extracted column), DL and
+gates and fifteen cells' wire (30.3 fF, from the extracted column), DL and
 DLB with the three idle mux legs of the slice and their precharge, DOUT with
 an sg13g2_inv_1, and the control's outputs with the rest of the macro's
 precharge, mux, sense amplifier and write driver inputs. The control, decoder

@@ -12,9 +12,8 @@ SLICES = 4
 GROUPS = 4
 
 # Wire outside the drawn leaves. The bitline, and the word line and VGND
-# within each cell, come with the leaves' extraction: the extracted critical
-# column gives BL 9.1 fF against 10.3 fF for sixteen extracted cells alone,
-# and 1.68 fF of word line a cell (0.34 fF/um of Metal3).
+# within each cell, come with the leaves' extraction (the extracted critical
+# column gives 1.82 fF of word line a cell).
 WORDLINE_FF = 3.0   # about 10 um of Metal3 from the decoder to the first cell
 VGND_FF = 10.0      # strap joining the sixteen columns, 80 um at 0.12 fF/um
 

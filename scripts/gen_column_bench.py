@@ -21,7 +21,7 @@ EXTRA_LEGS_PER_GROUP = 3
 EXTRA_SLICES = 3
 
 # Word line and data line wire beyond the drawn column
-WL_WIRE_FF = 28.2   # 15 cells at 1.68 fF (extracted column) and 3 fF to the decoder
+WL_WIRE_FF = 30.3   # 15 cells at 1.82 fF (extracted column) and 3 fF to the decoder
 DL_WIRE_FF = 3.0    # data lines across the three idle mux legs
 
 SAVED = ("v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(din0) v(din1) v(din2) "

@@ -32,11 +32,12 @@ The benches and the figures they print are listed below.
 ==========  ==================================================================  =========================
 Bench       Run                                                                 Figures
 ==========  ==================================================================  =========================
-function    Reset release at 25 ns, cells preloaded with the complement of the  errors, access_ns,
-            pattern, first access at the eighth edge. Writes word w and reads   idd_active_ua
-            an earlier word whose row-mates in the run are all written (64
-            words: w - 4, then 60 to 63; 16 words: one a row in column group
-            floor(r/2) mod 4, the previous word).
+function    Starts in Active (sequencer flops and the control's input           errors, access_ns,
+            registers held, rst_n high), cells preloaded with the complement    idd_active_ua
+            of the pattern, first access at the second edge. Writes word w and
+            reads an earlier word whose row-mates in the run are all written
+            (64 words: w - 4, then 60 to 63; 16 words: one a row in column
+            group floor(r/2) mod 4, the previous word).
 retention   Starts in Power-down with the data held, DOUT set to the            errors, idd_pd_na,
             complement of the first word read and the clock stopped. Holds 10   wake_ns, and the guard
             us, restarts the clock and lowers pd_req 0.1 ns after the second    figures below
@@ -89,16 +90,18 @@ its edge pd_req falls. The run lasts one edge longer than the reads need, so a
 request that misses its edge still reads every word, and the host keeps
 reading from word 0 again after the last one.
 
-The retention bench also prints V(RELEASE) and VGND at the start and end of
-the hold, the VGND of a separate DC solution and the current of each supply
-branch. It fails unless RELEASE is below a tenth of the supply, VGND is
-within 5 mV of the DC solution at both ends and the reads follow the run's
-word order from the first one. The DC solution is the operating point of a
-separate zero-length transient, solved with only the stored nodes
-held (the high node of every cell, the sequencer's flops and the control's
-input registers), because a plain operating point loses every ``.nodeset``
-in gmin stepping and leaves the cells metastable. The startup bench alone uses
-trapezoidal integration (doc/design_notes.rst).
+The retention bench also prints V(RELEASE) at the start and end of the hold,
+VGND at its DC value and at the end of the hold, and the current of each
+supply branch. It fails unless RELEASE is below a tenth of the supply, VGND
+at the end of the hold is within 5 mV of its DC value and the reads follow
+the run's word order from the first one. The DC value is the first point of
+the run, its operating point, solved with only the stored nodes held (the
+high node of every cell, the sequencer's flops and the control's input
+registers), because a plain operating point loses every ``.nodeset`` in gmin
+stepping and leaves the cells metastable. Every macro bench uses gear
+integration, which the sign-off configuration sets, since trapezoidal
+integration stopped the startup bench during its supply ramp (design note
+17).
 
 3. Tests
 ========
@@ -107,7 +110,8 @@ The judges are tested in tests/ on cases in tests/cases/ (memcheck, snm,
 colcheck, and the layout-rule script's small layouts in rules).
 Each case has a known answer. A wrong bit, a missing read, a slow read in
 either order, a garbled or missing waveform, RELEASE left high, VGND off its
-DC value and a host whose reads leave the run's word order must each be
-caught, and a wake whose ready comes one edge late must read every word.
+DC value or missing from the waveform, and a host whose reads leave the run's
+word order must each be caught, and a wake whose ready comes one edge late
+must read every word.
 tests/test_generated.py checks that the committed decks and array netlists
 equal their generators' output.

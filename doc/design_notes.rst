@@ -432,3 +432,24 @@ and in the hand runs ``trtol=5`` took 24 minutes against 20 to the stop and
 ``trtol=1`` 40 minutes, which CI's function bench would pay at every run. The
 record gives the stopped run and both reruns; a stop of this kind in CI
 fails the row, since a run with no figure counts as not measured.
+
+
+22. Every macro run paid for its operating point several times over
+===================================================================
+
+A function run at tt (16 words, pattern 0) spent about 90 s of its 545 s in
+the operating point, and a retention run solved the same operating point
+twice, once for its DC reference and once to start its transient. The plain
+Newton solve never converged on the macro, even with 1,000 iterations, and
+each of its iterations cost about ten times a transient iteration. ngspice
+enforces every ``.ic`` node in every iteration of the operating point by
+clearing that node's matrix row, and finds each entry of the row by a search
+over all the circuit's nodes (``ZeroNoncurRow`` in its ``CKTload``), so the
+cost grows with the held nodes times the circuit's size. The function bench
+held both storage nodes of all 256 cells.
+
+Fix: every macro deck holds only the high node of each cell, goes to gmin
+stepping at once (``.option noopiter``), and the retention bench takes VGND's
+DC value from the first point of its own run. The operating point of the
+function run fell from about 90 s to about 25 s, with every figure unchanged
+(doc/cost.rst).

@@ -16,9 +16,9 @@ vvdda    vdda     0   {vdd}
 * Bit lines and the selected mux leg
 * ------------------------------------------------------------------------------
 * Both bit lines start at the supply, as after precharge. The line that a
-* cell would discharge moves to its level through 2 kohm, the on resistance of
-* an access device and the mux in series, so DL and DLB see the bit lines'
-* capacitance behind the mux as in a read.
+* cell would discharge moves to its level through 2 kohm, about a cell's
+* access device, and DL and DLB see the bit lines behind the selected mux leg
+* as in a read.
 
 vbl      bl_src   0   pwl(0 {vdd} 0.5n {vdd} 0.6n {vdd - max(0, -split)})
 rbl      bl_src   bl  2k

@@ -56,6 +56,12 @@ column      The extracted critical column (signoff/column.toml), driven by      
             starts at 1. Row 0, beside the precharge, is written 0 and read
             with the other fifteen at 1, the fifteen are written 0, and row 0
             is written 1 and read with them at 0, then row 8 is read.
+sa_offset   The extracted sense amplifier behind a selected mux leg, with the   offset_mv
+            bit lines split through 2 kohm and SAE from a kit buffer. The
+            split of DL minus DLB at which DOUT flips, found by bisection.
+write_      The extracted bitcell holding 1, BLB at the supply and BL driven    write_margin_mv
+margin      through 1 kohm to a level, under a 10 ns word-line pulse. The
+            highest BL level that still flips the cell, found by bisection.
 ==========  ==================================================================  =========================
 
 The column bench loads each word line with fifteen more pairs of access
@@ -68,6 +74,39 @@ there they only drive the drawn column. ``benches/colcheck.py`` prints the
 wrong bits, the smallest data-line split toward the right value at the
 moment SAE crosses half supply (negative when it points the wrong way), and
 the access time.
+
+Both bisection benches run their search inside one ngspice run, with
+``alterparam`` and ``reset`` between the steps, so a mismatch sample keeps
+its draw through the search. In sa_offset the bit lines (12.9 fF each, the
+extracted column's BL with the mux off) start at the supply, as after
+precharge, and the line that a cell would discharge moves to its level
+through 2 kohm, about a cell's access device. DL and DLB carry the selected
+mux leg, 3 fF of wire and the slice's write driver, SAE
+rises 1.5 ns after the split is set, and DOUT drives an sg13g2_inv_1. Nine
+steps over +-150 mV resolve the offset to 0.6 mV. A step that leaves SN and
+SP both above a quarter of the supply sits on the offset, and the search
+stops there. An offset outside the range prints no figure.
+
+In write_margin the word line rises from an sg13g2_buf_4 into 28.2 fF, stays
+high for 10 ns, the high phase of the 50 MHz clock, and the cell is read
+2.4 ns after it falls. BL is read on the line itself halfway through the
+pulse, so the figure does not include the drop across the 1 kohm. The search
+fails unless BL at 0 writes the cell and BL at the supply does not.
+
+The rows of the two benches in signoff/column.toml are given below. The
+goals read_margin_dl_high_mv and read_margin_dl_low_mv hold the column
+bench's smallest split at SAE (column_split, at ss_cold) above the offset's
+mean plus five sigma, in each direction, over the same mismatch samples.
+
+=================  ============================  ===================  ==========================
+Row                Figure                        Corners              Limit
+=================  ============================  ===================  ==========================
+sa_offset          sa_offset.offset_mv           tt, ss_cold          -5 to 5 mV
+sa_offset_mean     mean of 16 samples            ss_cold              stretch, feeds the goals
+sa_offset_sigma    sigma of 16 samples           ss_cold              stretch, feeds the goals
+column_split       column.split_mv               ss_cold              at least 100 mV
+write_margin       write_margin.write_margin_mv  sf_cold, ss_cold     at least 130 mV
+=================  ============================  ===================  ==========================
 
 The retention host is built from kit cells on the drivers' supply and is held
 in reset through the hold. An sg13g2_dfrbpq_1 registers ready and drives ce.

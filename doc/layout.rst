@@ -55,14 +55,44 @@ substrate, so VGND and VSS stay two nets in the extraction.
 3. Sense amplifier and write driver
 ===================================
 
-The input pair of the StrongARM latch is drawn as a common centroid over two
-mirrored strips (X1 A TAIL B X2 and its image), each device in two fingers of
-0.5/0.26 um. The cross-coupled pairs are drawn ABBA with one 0.30 um finger
-in each strip, and the NMOS and PMOS gates share poly. Floating poly dummies
-stand at the row ends and between the halves of the input row. The reset
-devices sit at the ends of the PMOS row, so SN and SP differ slightly in
-wire length. The output latch's nodes Q and QN are labelled on Metal1, and
-SN and SP on Metal2.
+The StrongARM latch, its reset devices and the SN and SP inverters are drawn
+as two mirrored halves about x = 4.72 um, with DL's side on the left, so that
+every internal node (X1 and X2, SN and SP) sees the same wiring as its
+partner. From the bottom the rows are the input pair (X1, DL, TAIL, DLB, X2
+in one strip of 1.0/0.26 um gates, with poly dummies at both ends), the tail
+(two fingers of 0.5/0.13 um on SAE, TAIL on the axis), the cross-coupled
+NMOS, the PMOS row (X reset, cross-coupled PMOS, SN and SP reset), and the
+output row, whose SN and SP inverters sit on the axis between the NOR
+latch's QN side with the output buffer on the left and its Q side on the
+right.
+
+DL and DLB leave their Metal2 lines on Metal1 runs of equal length below the
+whole core and reach the input gates by poly. SAE runs on Metal1 below the
+cross-coupled NMOS and rises on two mirrored Metal2 risers to a poly bar over
+the reset gates. A VDD line on Metal2 screens DL from the right riser. SN and
+SP rise on mirrored Metal2 straps from the cross-coupled drains to the
+inverter gates. The cross-coupled gates take SN and SP on two Metal1 tracks,
+both over the substrate between the NMOS row and the N-well, and each strap
+crosses the other node's track once. A VSS strap on Metal2 midway between DL
+and DLB ties the inner VSS rail to the edge rail, and VDD crosses on Metal3
+above it, so both data lines see the same shield.
+
+The extracted offset without mismatch (bench sa_offset, the split of DL
+minus DLB at which DOUT flips) is given in the following table, against the
+previous drawing of the cell.
+
+==========  ==================  ==================
+Corner      Previous drawing    Mirrored halves
+==========  ==================  ==================
+tt          -49.7 mV            +2.1 mV
+ss_cold     -42.6 mV            +2.6 mV
+==========  ==================  ==================
+
+The remaining 2 to 3 mV comes mostly from the two cross-coupled gate tracks:
+the lower one couples about 0.02 fF more to SAE. The cell grew from 13.10 to
+13.85 um in height for the mirrored rows, and the column's tiling follows
+from the cell's height. The output latch's nodes Q and QN are labelled on
+Metal1, and SN and SP on Metal2.
 
 DL and DLB run on Metal2 through the full height of the sense amplifier and
 the write driver, which share their VSS rail and substrate tie by abutment.

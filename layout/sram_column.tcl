@@ -270,16 +270,16 @@ gds write $out/sram_colmux.gds
 # file. Units are um.
 #
 #   cell               width   height
-#   sram_sense_amp     10.00   13.10
+#   sram_sense_amp     10.00   13.85
 #   sram_write_driver  10.00    4.78
 #
 #   cell          pin    layer    x              y
 #   both          DL     Metal2   7.85 - 8.15    full height
 #   both          DLB    Metal2   9.53 - 9.83    full height
 #   sense amp     VSS    Metal1   full width     0 - 0.46
-#   sense amp     VDD    Metal1   full width     12.64 - 13.10
-#   sense amp     SAE    Metal2   0 - 7.175      0.675 - 0.905
-#   sense amp     DOUT   Metal2   0 - 0.605      11.235 - 11.465
+#   sense amp     VDD    Metal1   full width     13.39 - 13.85
+#   sense amp     SAE    Metal2   0 - 2.675      0.675 - 0.905
+#   sense amp     DOUT   Metal2   0 - 0.605      11.985 - 12.215
 #   write driver  VDD    Metal1   full width     0 - 0.52
 #   write driver  VSS    Metal1   full width     4.32 - 4.78
 #   write driver  DIN    Metal2   0 - 7.505      1.705 - 1.935
@@ -288,10 +288,16 @@ gds write $out/sram_colmux.gds
 # The write driver is placed directly below the sense amplifier, so DL and
 # DLB join by abutment and the two VSS rails and their substrate ties
 # (x 0.30 - 9.70, 0.34 high, touching the shared edge) merge. The sense
-# amplifier also has inner Metal1 rails (VDD at y 6.50 - 7.00, VSS at
-# 11.90 - 12.40) strapped to its edge rails on Metal2 at x 8.40 - 8.70 (VSS)
-# and 9.00 - 9.30 (VDD), between DL and DLB. Its top rail has no well under
-# it. The write driver's N-well reaches its bottom edge under the VDD rail.
+# amplifier also has inner Metal1 rails (VDD at y 7.70 - 8.20, VSS at
+# 12.65 - 13.15) strapped to its edge rails, VSS on Metal2 midway between DL
+# and DLB (x 8.69 - 8.99) and VDD on Metal3 above it. Its top rail has no
+# well under it. The write driver's N-well reaches its bottom edge under the
+# VDD rail.
+#
+# The latch, its SN and SP inverters and their wiring are mirrored about
+# x = 4.72 with DL's side on the left. An extracted 0.1 fF on SN alone moves
+# the offset by about 16 mV, so nothing but DL, DLB and the supplies may
+# break that symmetry.
 
 # ------------------------------------------------------------------------------
 # Drawing primitives
@@ -493,7 +499,8 @@ proc sense_write_value {name} {
         dl              8.00
         dlb             9.68
         pin_x           7.40
-        sense_height   13.10
+        axis            4.72
+        sense_height   13.85
         driver_height   4.78
     } $name]
 }
@@ -642,217 +649,208 @@ proc sense_write_middle {entry} {
 proc sense_write_draw_sense_amp {} {
     set height [sense_write_value sense_height]
     set width  [sense_write_value width]
+    set c      [sense_write_value axis]
     load sram_sense_amp -silent
 
     # row heights, bottom to top
-    set sae_y       0.79
-    set tail_y      1.12
-    set tail_net_y  1.43
-    set dl_y        1.95
-    set dlb_y       2.43
-    set input_y     2.78
-    set x_y         3.61
-    set x2_y        4.13
-    set cross_n_y   4.49
-    set sn_y        5.14
-    set sp_y        5.62
-    set cross_p_y   5.97
-    set rail_y      6.75
-    set sp_jog_y    6.60
-    set sn_jog_y    7.12
-    set out_p_y     7.60
-    set out_n_y     11.65
-    set vss_top_y   12.15
+    set pin_y        0.79
+    set dl_y         0.80
+    set dlb_y        1.22
+    set input_y      1.60
+    set tail_y       3.15
+    set tail_vss_y   3.40
+    set sae_y        3.98
+    set x_jog_y      4.05
+    set cross_n_y    4.30
+    set sn_y         5.20
+    set sp_y         5.65
+    set well_y       5.90
+    set x_p_y        6.05
+    set cross_p_top  6.85
+    set bar_y        7.36
+    set rail_y       7.95
+    set gate_y       8.51
+    set out_p_y      8.85
+    set out_n_y     12.40
+    set vss_top_y   12.90
 
     # rails, ties and well
     sense_write_rail VSS bottom 0
     rect metal1 0 [expr {$rail_y - 0.25}] $width [expr {$rail_y + 0.25}]
     rect nsd 0.30 [expr {$rail_y - 0.15}] [expr {$width - 0.30}] [expr {$rail_y + 0.15}]
     rect nsc 0.37 [expr {$rail_y - 0.08}] [expr {$width - 0.37}] [expr {$rail_y + 0.08}]
-    rect nwell 0 [expr {$cross_n_y + 0.61}] $width [expr {$out_p_y + 1.51}]
+    rect nwell 0 $well_y $width [expr {$out_p_y + 1.51}]
     rect metal1 0 [expr {$vss_top_y - 0.25}] $width [expr {$vss_top_y + 0.25}]
     rect psd 0.30 [expr {$vss_top_y - 0.15}] [expr {$width - 0.30}] [expr {$vss_top_y + 0.15}]
     rect psc 0.37 [expr {$vss_top_y - 0.08}] [expr {$width - 0.37}] [expr {$vss_top_y + 0.08}]
     rect metal1 0 [expr {$height - 0.46}] $width $height
     sense_write_label VDD metal1 0 [expr {$height - 0.46}] $width $height
 
-    # inner rails strapped on Metal2 between DL and DLB
-    sense_write_vwire metal2 8.55 0.10 [expr {$vss_top_y + 0.10}] 0.30
-    sense_write_via 8.55 0.23
-    sense_write_via 8.55 $vss_top_y
-    sense_write_vwire metal2 9.15 [expr {$rail_y - 0.10}] [expr {$height - 0.10}] 0.30
-    sense_write_via 9.15 $rail_y
-    sense_write_via 9.15 [expr {$height - 0.23}]
-
-    # tail, two fingers
-    set tail [sense_write_strip n 3.38 $tail_y bottom \
-        {c {g 0.13 0.5} c {g 0.13 0.5} c}]
-    lassign $tail tail_vss_left tail_gate_left tail_net tail_gate_right tail_vss_right
-    sense_write_contact_to $tail_vss_left 0.2
-    sense_write_contact_to $tail_vss_right 0.2
-    set centre [lindex $tail_net 1]
-    sense_write_gate_to $tail_gate_left [expr {$sae_y - 0.15}]
-    sense_write_gate_to $tail_gate_right [expr {$sae_y - 0.15}]
-    rect poly [expr {[lindex $tail_gate_left 1] - 0.065}] [expr {$sae_y - 0.15}] \
-        [expr {[lindex $tail_gate_right 1] + 0.065}] [expr {$sae_y + 0.15}]
-    sense_write_polycontact $centre $sae_y
-    sense_write_via $centre $sae_y
-    rect metal1 [expr {$centre - 0.18}] [expr {$sae_y - 0.13}] \
-                            [expr {$centre + 0.18}] [expr {$sae_y + 0.13}]
-    sense_write_via $centre $tail_net_y
-
-    # input pair, ABBA over two strips with dummies
-    set input_items {c {g 0.26 0.5} c {g 0.26 0.5} c}
-    set left  [sense_write_strip n 2.16 $input_y bottom $input_items]
-    set right [sense_write_strip n 4.34 $input_y bottom $input_items]
-    set input_top [expr {$input_y + 0.5}]
-    foreach x {1.96 4.04 6.12} {
-        sense_write_dummy $x 0.26 [expr {$input_y - 0.18}] [expr {$input_top + 0.18}]
+    # Supply straps between DL and DLB: VSS on Metal2 midway, so that both
+    # data lines see the same shield, and VDD on Metal3 above it.
+    set strap [expr {([sense_write_value dl] + [sense_write_value dlb]) / 2.0}]
+    sense_write_vwire metal2 $strap 0.10 [expr {$vss_top_y + 0.10}] 0.30
+    sense_write_via $strap 0.23
+    sense_write_via $strap $vss_top_y
+    set vdd_x 7.30
+    set top_y [expr {$height - 0.23}]
+    foreach {x y} [list $vdd_x $rail_y $strap $top_y] {
+        sense_write_via $x $y
+        sense_write_pad metal2 $x $y 0.40
+        sense_write_pad via2   $x $y 0.20
+        sense_write_pad metal3 $x $y 0.40
     }
+    sense_write_hwire metal3 $rail_y $vdd_x $strap 0.30
 
-    # TAIL to both strips
-    set tail_left  [lindex $left 2 1]
-    set tail_right [lindex $right 2 1]
-    sense_write_hwire metal2 $tail_net_y $tail_left $tail_right 0.23
-    foreach x [list $tail_left $tail_right] {
-        sense_write_via $x [expr {$input_y + 0.25}] 0.30
-        sense_write_vwire metal2 $x $tail_net_y [expr {$input_y + 0.25}] 0.21
-    }
+    # VDD shield between DL and the right SAE riser
+    sense_write_vwire metal2 $vdd_x [expr {$sae_y - 0.30}] $rail_y 0.21
+    sense_write_vwire metal3 $strap $rail_y $top_y 0.30
 
-    # DL on the outer gates, DLB on the inner gates
-    set dl_gates  [list [lindex $left 1] [lindex $right 3]]
-    set dlb_gates [list [lindex $left 3] [lindex $right 1]]
-    foreach gate $dl_gates {
-        sense_write_gate_to $gate $dl_y
-        sense_write_polycontact [lindex $gate 1] $dl_y
-    }
-    foreach gate $dlb_gates {
-        sense_write_gate_to $gate $dlb_y
-        sense_write_polycontact [lindex $gate 1] $dlb_y
-    }
-    sense_write_hwire metal1 $dl_y [lindex $left 1 1] [sense_write_value dl]
+    # DL and DLB runs, equal in length and below the whole core
+    rect metal1 [expr {$c - 1.36}] [expr {$dl_y - 0.10}] [sense_write_value dl] [expr {$dl_y + 0.10}]
     sense_write_via [sense_write_value dl] $dl_y
-    sense_write_hwire metal1 $dlb_y [lindex $left 3 1] [sense_write_value dlb]
+    rect metal1 [expr {$c + 0.17}] [expr {$dlb_y - 0.10}] [sense_write_value dlb] [expr {$dlb_y + 0.10}]
     sense_write_via [sense_write_value dlb] $dlb_y
 
-    # cross-coupled pairs, ABBA, one finger per strip, gates shared N and P
-    set starts {1.97 3.08 4.19 5.30}
-    set cross_items {c {g 0.13 0.30} c}
-    set cross_n {}
-    set cross_p {}
-    foreach start $starts {
-        lappend cross_n [sense_write_strip n $start $cross_n_y bottom $cross_items]
-        lappend cross_p [sense_write_strip p $start $cross_p_y bottom $cross_items]
-    }
-    set cross_top [expr {$cross_p_y + 0.30}]
-    foreach strip $cross_n {
-        sense_write_gate_to [lindex $strip 1] $cross_p_y
-    }
-    foreach x {1.82 6.26} {
-        sense_write_dummy $x 0.13 [expr {$cross_n_y - 0.18}] [expr {$cross_top + 0.18}]
+    # input pair with TAIL on the axis, poly dummies at both ends
+    set input [sense_write_strip n [expr {$c - 0.79}] $input_y bottom \
+        {c {g 0.26 1.0} c {g 0.26 1.0} c}]
+    lassign $input x1_in dl_gate tail_in dlb_gate x2_in
+    sense_write_gate_to $dl_gate [expr {$dl_y + 0.15}]
+    sense_write_polycontact [lindex $dl_gate 1] $dl_y
+    sense_write_gate_to $dlb_gate [expr {$dlb_y + 0.15}]
+    sense_write_polycontact [lindex $dlb_gate 1] $dlb_y
+    foreach side {-1 1} {
+        sense_write_dummy [expr {$c + $side * 1.07}] 0.26 [expr {$input_y - 0.18}] \
+            [expr {$input_y + 1.18}]
     }
 
-    # reset devices at both ends of the PMOS row
-    set reset_left  [sense_write_strip p 0.35 $cross_p_y bottom \
-        {c {g 0.13 0.30} c {g 0.13 0.30} c}]
-    set reset_right [sense_write_strip p 6.41 $cross_p_y bottom \
-        {c {g 0.13 0.30} c {g 0.13 0.30} c}]
-    foreach strip [list $reset_left $reset_right] {
-        set bar_left  [expr {[lindex $strip 1 1] - 0.065}]
-        set bar_right [expr {[lindex $strip 3 1] + 0.065}]
-        sense_write_gate_to [lindex $strip 1] [expr {$sn_y - 0.15}]
-        sense_write_gate_to [lindex $strip 3] [expr {$sn_y - 0.15}]
-        rect poly $bar_left [expr {$sn_y - 0.15}] $bar_right [expr {$sn_y + 0.15}]
-        set x [lindex $strip 2 1]
-        sense_write_polycontact $x $sn_y
-        sense_write_via $x $sn_y
-        sense_write_pad metal1 $x $sn_y 0.31
-        sense_write_vwire metal2 $x $sae_y $sn_y 0.21
-        sense_write_contact_to [lindex $strip 2] $rail_y
-    }
-    rect metal2 0 [expr {$sae_y - 0.115}] \
-        [expr {[lindex $reset_right 2 1] + 0.105}] [expr {$sae_y + 0.115}]
-    sense_write_label SAE metal2 0 [expr {$sae_y - 0.115}] 0.60 [expr {$sae_y + 0.115}]
+    # tail, two fingers on SAE above the input pair
+    set tail [sense_write_strip n [expr {$c - 0.66}] $tail_y bottom \
+        {c {g 0.13 0.5} c {g 0.13 0.5} c}]
+    lassign $tail tail_vss_left tail_gate_left tail_mid tail_gate_right tail_vss_right
+    rect metal1 [expr {$c - 0.08}] [sense_write_middle $tail_in] [expr {$c + 0.08}] \
+        [sense_write_middle $tail_mid]
+    set bar_low [expr {$tail_y + 0.68}]
+    sense_write_gate_to $tail_gate_left $bar_low
+    sense_write_gate_to $tail_gate_right $bar_low
+    rect poly [expr {$c - 0.37}] $bar_low [expr {$c + 0.37}] [expr {$bar_low + 0.30}]
+    sense_write_polycontact $c $sae_y
 
-    # PMOS sources to the inner VDD rail
-    foreach index {0 3} contact {0 2} {
-        sense_write_contact_to [lindex $cross_p $index $contact] $rail_y
-    }
-    foreach index {1 2} contact {2 0} {
-        sense_write_contact_to [lindex $cross_p $index $contact] $rail_y
+    # tail sources out to Metal2 drops onto the VSS rail
+    foreach entry [list $tail_vss_left $tail_vss_right] side {-1 1} {
+        set drop [expr {$c + $side * 1.50}]
+        sense_write_hwire metal1 $tail_vss_y [lindex $entry 1] $drop
+        sense_write_via $drop $tail_vss_y
+        sense_write_via $drop 0.23
+        sense_write_vwire metal2 $drop 0.23 $tail_vss_y 0.21
     }
 
-    # X1 and X2
-    set x1_left  [lindex $cross_n 0 0]
-    set x2_left  [lindex $cross_n 1 2]
-    set x2_right [lindex $cross_n 2 0]
-    set x1_right [lindex $cross_n 3 2]
-    foreach entry [list $x1_left $x2_left $x2_right $x1_right \
-                       [lindex $left 0] [lindex $left 4] \
-                       [lindex $right 0] [lindex $right 4]] {
-        sense_write_contact_to $entry $x_y
+    # SAE across the core on Metal1, with mirrored risers to the reset bar
+    set riser 2.15
+    rect metal1 [expr {$c - $riser - 0.155}] [expr {$sae_y - 0.13}] \
+        [expr {$c + $riser + 0.155}] [expr {$sae_y + 0.13}]
+    foreach side {-1 1} {
+        set x [expr {$c + $side * $riser}]
+        sense_write_via $x $sae_y
+        sense_write_via $x $bar_y 0.30
+        sense_write_vwire metal2 $x $sae_y $bar_y 0.21
+        sense_write_polycontact $x $bar_y
     }
-    sense_write_contact_to [lindex $reset_left 0] $x_y
-    sense_write_hwire metal1 $x_y [lindex $reset_left 0 1] [lindex $left 0 1]
-    sense_write_hwire metal1 $x_y [lindex $left 4 1] [lindex $right 0 1]
-    sense_write_hwire metal1 $x_y [lindex $right 4 1] [lindex $x1_right 1]
-    sense_write_via 1.70 $x_y
-    sense_write_via [lindex $x1_right 1] $x_y
-    sense_write_hwire metal2 $x_y 1.70 [lindex $x1_right 1] 0.23
-    set x2_reset [lindex $reset_right 0 1]
-    sense_write_via [lindex $x2_right 1] $x2_y
-    sense_write_hwire metal2 $x2_y [lindex $x2_right 1] $x2_reset 0.23
-    sense_write_strap $x2_reset $x2_y [sense_write_middle [lindex $reset_right 0]]
+    set pin_x [expr {$c - $riser}]
+    sense_write_vwire metal2 $pin_x $pin_y $sae_y 0.21
+    rect metal2 0 [expr {$pin_y - 0.115}] [expr {$pin_x + 0.105}] [expr {$pin_y + 0.115}]
+    sense_write_label SAE metal2 0 [expr {$pin_y - 0.115}] 0.60 [expr {$pin_y + 0.115}]
 
-    # SN and SP drains, N to P on Metal2
-    set sn_n [list [lindex $cross_n 0 2] [lindex $cross_n 3 0]]
-    set sp_n [list [lindex $cross_n 1 0] [lindex $cross_n 2 2]]
-    set sn_p [list [lindex $cross_p 0 2] [lindex $cross_p 3 0]]
-    set sp_p [list [lindex $cross_p 1 0] [lindex $cross_p 2 2]]
-    foreach bottom [concat $sn_n $sp_n] top [concat $sn_p $sp_p] {
-        sense_write_strap [lindex $bottom 1] [sense_write_middle $bottom] \
-            [sense_write_middle $top]
-    }
-    foreach entry $sn_n {
-        sense_write_via [lindex $entry 1] $sn_y
-    }
-    foreach entry $sp_n {
-        sense_write_via [lindex $entry 1] $sp_y
+    # cross-coupled NMOS, X outside and SN, SP toward the axis
+    set cross_items {c {g 0.13 0.6} c}
+    set cross_left  [sense_write_strip n [expr {$c - 1.29}] $cross_n_y bottom $cross_items 0.14]
+    set cross_right [sense_write_strip n [expr {$c + 0.42}] $cross_n_y bottom $cross_items 0.14]
+    set cross_n_mid [sense_write_middle [lindex $cross_left 0]]
+
+    # PMOS row: X reset, cross PMOS, SN and SP reset, mirrored about the axis
+    set p_items {c {g 0.13 0.3} c {g 0.13 0.6} c {g 0.13 0.3} c {g 0.13 0.3} c
+                 {g 0.13 0.6} c {g 0.13 0.3} c}
+    set prow [sense_write_strip p [expr {$c - 1.86}] $cross_p_top top $p_items 0.14]
+    sense_write_gate_to [lindex $cross_left 1] [lindex $prow 3 2]
+    sense_write_gate_to [lindex $cross_right 1] [lindex $prow 9 2]
+    foreach index {2 6 10} {
+        sense_write_contact_to [lindex $prow $index] $rail_y
     }
 
-    # cross gates: A takes SP, B takes SN
-    foreach index {0 3} {
-        sense_write_polycontact [lindex $cross_n $index 1 1] $sp_y
+    # X1 and X2 from the input pair to the cross NMOS and the reset PMOS
+    foreach side {-1 1} in_entry [list $x1_in $x2_in] \
+            n_entry [list [lindex $cross_left 0] [lindex $cross_right 2]] \
+            p_entry [list [lindex $prow 0] [lindex $prow 12]] {
+        set x_in [lindex $in_entry 1]
+        set x_n  [lindex $n_entry 1]
+        set x_p  [lindex $p_entry 1]
+        set y_in [sense_write_middle $in_entry]
+        set y_p  [sense_write_middle $p_entry]
+        sense_write_via $x_in $y_in
+        sense_write_vwire metal2 $x_in $y_in $x_jog_y 0.21
+        sense_write_hwire metal2 $x_jog_y $x_in $x_n 0.23
+        sense_write_vwire metal2 $x_n $x_jog_y $x_p_y 0.21
+        sense_write_via $x_n $cross_n_mid
+        sense_write_hwire metal2 $x_p_y $x_n $x_p 0.23
+        sense_write_vwire metal2 $x_p $x_p_y $y_p 0.21
+        sense_write_via $x_p $y_p 0.30
     }
-    foreach index {1 2} {
-        sense_write_polycontact [lindex $cross_n $index 1 1] $sn_y
-    }
-    set reset_sn [lindex $reset_left 4]
-    set reset_sp [lindex $reset_right 4]
-    sense_write_contact_to $reset_sn $sn_y
-    sense_write_contact_to $reset_sp $sp_y
-    sense_write_hwire metal1 $sn_y [lindex $reset_sn 1] [lindex $cross_n 3 0 1]
-    sense_write_hwire metal1 $sp_y [lindex $cross_n 0 1 1] [lindex $reset_sp 1]
-    sense_write_label SN metal2 [expr {[lindex $sn_n 0 1] - 0.1}] [expr {$sn_y + 0.2}] \
-        [expr {[lindex $sn_n 0 1] + 0.1}] [expr {$sp_y - 0.2}] 0
-    sense_write_label SP metal2 [expr {[lindex $sp_n 0 1] - 0.1}] [expr {$sn_y + 0.2}] \
-        [expr {[lindex $sp_n 0 1] + 0.1}] [expr {$sp_y - 0.2}] 0
 
-    # output stage: SN and SP inverters, NOR latch, buffer
-    set p_items {c {g 0.13 1.2} b {g 0.13 0.6} c {g 0.13 0.6} d {g 0.13 0.6} b
-                 {g 0.13 0.6} d {g 0.13 0.6} b {g 0.13 0.6} c {g 0.13 0.6} c}
-    set n_items {c {g 0.13 0.6} b {g 0.13 0.3} c {g 0.13 0.3} c {g 0.13 0.3} b
-                 {g 0.13 0.3} c {g 0.13 0.3} b {g 0.13 0.15} c {g 0.13 0.15} c}
-    set out_p [sense_write_strip p 0.35 $out_p_y bottom $p_items 0.14]
-    set out_n [sense_write_strip n 0.35 $out_n_y top $n_items 0.14]
+    # SN and SP: drain straps that rise on to the output inverters
+    foreach side {-1 1} n_entry [list [lindex $cross_left 2] [lindex $cross_right 0]] \
+            p_entry [list [lindex $prow 4] [lindex $prow 8]] {
+        set x [lindex $n_entry 1]
+        sense_write_via $x $cross_n_mid
+        sense_write_via $x [sense_write_middle $p_entry]
+        sense_write_vwire metal2 $x $cross_n_mid $gate_y 0.21
+        sense_write_via $x $gate_y
+    }
+
+    # cross gates: SN on the right pair, SP on the left, one track each
+    set sn_x [lindex $cross_left 2 1]
+    set sp_x [lindex $cross_right 0 1]
+    sense_write_via $sn_x $sn_y
+    sense_write_polycontact [lindex $cross_right 1 1] $sn_y
+    sense_write_hwire metal1 $sn_y $sn_x [lindex $cross_right 1 1]
+    sense_write_via $sp_x $sp_y
+    sense_write_polycontact [lindex $cross_left 1 1] $sp_y
+    sense_write_hwire metal1 $sp_y [lindex $cross_left 1 1] $sp_x
+    sense_write_label SN metal2 [expr {$sn_x - 0.1}] [expr {$sp_y + 0.2}] \
+        [expr {$sn_x + 0.1}] [expr {$sp_y + 0.4}] 0
+    sense_write_label SP metal2 [expr {$sp_x - 0.1}] [expr {$sp_y + 0.2}] \
+        [expr {$sp_x + 0.1}] [expr {$sp_y + 0.4}] 0
+
+    # reset gates joined by a poly bar above the row
+    foreach index {1 5 7 11} {
+        sense_write_gate_to [lindex $prow $index] [expr {$bar_y - 0.15}]
+    }
+    rect poly [expr {$c - $riser - 0.15}] [expr {$bar_y - 0.15}] \
+        [expr {$c + $riser + 0.15}] [expr {$bar_y + 0.15}]
+
+    # output stage: NOR latch's QN side and the buffer, the SN and SP
+    # inverters on the axis, then the latch's Q side
+    set left_p [sense_write_strip p 0.35 $out_p_y bottom \
+        {c {g 0.13 1.2} b {g 0.13 0.6} c {g 0.13 0.6} d {g 0.13 0.6} c} 0.14]
+    set left_n [sense_write_strip n 0.35 $out_n_y top \
+        {c {g 0.13 0.6} b {g 0.13 0.3} c {g 0.13 0.3} c {g 0.13 0.3} c} 0.14]
+    set pair_p [sense_write_strip p [expr {$c - 0.98}] $out_p_y bottom \
+        {c {g 0.13 0.6} c {g 0.13 0.6} c} 0.27]
+    set pair_n [sense_write_strip n [expr {$c - 0.98}] $out_n_y top \
+        {c {g 0.13 0.15} c {g 0.13 0.15} c} 0.27]
+    set right_p [sense_write_strip p 6.00 $out_p_y bottom \
+        {c {g 0.13 0.6} d {g 0.13 0.6} c} 0.14]
+    set right_n [sense_write_strip n 6.00 $out_n_y top \
+        {c {g 0.13 0.3} c {g 0.13 0.3} c} 0.14]
     set names {dout gate_qbuf supply_1 qbuf gate_q_buffer supply_2 gate_snb qn_n
-               gate_q_nor qn_p q_p gate_qn q_n gate_spb
-               supply_3 spb gate_sp supply_4 gate_sn snb}
-    foreach name $names n_entry $out_n p_entry $out_p {
+               gate_q_nor qn_p snb gate_sn supply_4 gate_sp spb
+               q_p gate_qn q_n gate_spb supply_3}
+    foreach name $names n_entry [concat $left_n $pair_n $right_n] \
+            p_entry [concat $left_p $pair_p $right_p] {
         set n($name) $n_entry
         set p($name) $p_entry
     }
-    foreach name {gate_qbuf gate_q_buffer gate_snb gate_q_nor gate_qn gate_spb gate_sp gate_sn} {
+    foreach name {gate_qbuf gate_q_buffer gate_snb gate_q_nor gate_sn gate_sp gate_qn gate_spb} {
         sense_write_gate_to $p($name) [lindex $n($name) 2]
     }
     foreach name {supply_1 supply_2 supply_3 supply_4} {
@@ -863,59 +861,48 @@ proc sense_write_draw_sense_amp {} {
         sense_write_contact_to $n($name) $vss_top_y
     }
 
+    # SN and SP gate contacts below the PMOS row
+    foreach name {gate_sn gate_sp} strap [list $sn_x $sp_x] {
+        set x [lindex $p($name) 1]
+        sense_write_gate_to $p($name) [expr {$gate_y - 0.15}]
+        sense_write_polycontact $x $gate_y
+        rect metal1 [expr {min($x, $strap) - 0.155}] [expr {$gate_y - 0.13}] \
+            [expr {max($x, $strap) + 0.155}] [expr {$gate_y + 0.13}]
+    }
+
     # gap tracks
     set track_a [expr {$out_p_y + 1.55}]
     set track_b [expr {$track_a + 0.50}]
     set track_c [expr {$track_b + 0.50}]
-    set track_d [expr {$track_c + 0.50}]
 
-    foreach name {dout qbuf spb snb} {
+    foreach name {dout qbuf snb spb} {
         sense_write_strap [lindex $p($name) 1] [sense_write_middle $p($name)] \
             [sense_write_middle $n($name)]
     }
     foreach {name track} [list qn_n $track_a q_n $track_b] {
-        set x [lindex $n($name) 1]
-        sense_write_strap $x $track [sense_write_middle $n($name)]
+        sense_write_strap [lindex $n($name) 1] $track [sense_write_middle $n($name)]
     }
     foreach {name track} [list qn_p $track_a q_p $track_b] {
-        set x [lindex $p($name) 1]
-        sense_write_strap $x [sense_write_middle $p($name)] $track
+        sense_write_strap [lindex $p($name) 1] [sense_write_middle $p($name)] $track
     }
-    foreach {name track} [list qbuf $track_a spb $track_a snb $track_c] {
+    foreach {name track} [list qbuf $track_a snb $track_c spb $track_c] {
         sense_write_via [lindex $p($name) 1] $track
     }
     foreach {name track} [list gate_qbuf $track_a gate_q_buffer $track_b gate_snb $track_c \
-                              gate_q_nor $track_b gate_qn $track_a gate_spb $track_a \
-                              gate_sp $track_d gate_sn $track_b] {
+                              gate_q_nor $track_b gate_qn $track_a gate_spb $track_c] {
         sense_write_polycontact [lindex $p($name) 1] $track
     }
     sense_write_hwire metal1 $track_a [lindex $p(gate_qbuf) 1] [lindex $p(qbuf) 1]
     sense_write_hwire metal1 $track_a [lindex $p(qn_n) 1] [lindex $p(gate_qn) 1]
-    sense_write_hwire metal1 $track_a [lindex $p(gate_spb) 1] [lindex $p(spb) 1]
     sense_write_hwire metal1 $track_b [lindex $p(gate_q_buffer) 1] [lindex $p(q_n) 1]
-    sense_write_hwire metal1 $track_b [lindex $p(supply_3) 1] [lindex $p(gate_sn) 1]
     sense_write_hwire metal1 $track_c [lindex $p(gate_snb) 1] [lindex $p(snb) 1]
-    sense_write_hwire metal1 $track_d [lindex $p(gate_sp) 1] [lindex $p(supply_4) 1]
+    sense_write_hwire metal1 $track_c [lindex $p(spb) 1] [lindex $p(gate_spb) 1]
     sense_write_label Q  metal1 [lindex $p(gate_q_buffer) 1] [expr {$track_b - 0.1}] \
         [lindex $p(gate_q_nor) 1] [expr {$track_b + 0.1}] 0
     sense_write_label QN metal1 [lindex $p(qn_n) 1] [expr {$track_a - 0.1}] \
         [lindex $p(qn_p) 1] [expr {$track_a + 0.1}] 0
 
-    # SN and SP up from the latch, jogging over the inner VDD rail
-    set sn_from [lindex $sn_p 0 1]
-    set sp_from [lindex $sp_p 1 1]
-    set sn_to   [lindex $p(supply_3) 1]
-    set sp_to   [lindex $p(supply_4) 1]
-    sense_write_vwire metal2 $sn_from [sense_write_middle [lindex $sn_p 0]] $sn_jog_y 0.21
-    sense_write_hwire metal2 $sn_jog_y $sn_from $sn_to 0.23
-    sense_write_vwire metal2 $sn_to $sn_jog_y $track_b 0.21
-    sense_write_via $sn_to $track_b
-    sense_write_vwire metal2 $sp_from [sense_write_middle [lindex $sp_p 1]] $sp_jog_y 0.21
-    sense_write_hwire metal2 $sp_jog_y $sp_from $sp_to 0.23
-    sense_write_vwire metal2 $sp_to $sp_jog_y $track_d 0.21
-    sense_write_via $sp_to $track_d
-
-    # DOUT pin above the NMOS row
+    # DOUT pin beside the NMOS row
     set dout_x [lindex $n(dout) 1]
     set dout_y [sense_write_middle $n(dout)]
     rect metal2 0 [expr {$dout_y - 0.115}] \

@@ -31,9 +31,9 @@ sram_bitcell        10.6            5.00 x 1.20 um pitch (6.0 um2); the box
                                     neighbours
 sram_precharge      11.8
 sram_colmux         22.6
-sram_sense_amp      131.3           10.00 x 13.10 um, serves four columns
+sram_sense_amp      138.8           10.00 x 13.85 um, serves four columns
 sram_write_driver   48.1            10.00 x 4.78 um
-sram_critical_column 489.4          11.15 x 43.89 um
+sram_critical_column 497.7          11.15 x 44.64 um
 ==================  ==============  ========================================
 
 2. Bitcell

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {sram_sense_amp  StrongARM latch with a NOR output latch} 0 -620 0 0 0.4 0.4 {}
-T {MNIN1/MNIN2 1.0/0.26: long input pair, offset sigma about 13 mV with the latch pair, so 100 mV covers five sigma} 0 -570 0 0 0.2 0.2 {}
+T {MNIN1/MNIN2 1.0/0.26: long input pair; offset sigma 27 mV extracted at ss_cold with the latch pair, so the column's 340 mV split clears five sigma} 0 -570 0 0 0.2 0.2 {}
 T {MNTAIL 1.0/0.13: resolves a 100 mV split in about 0.3 ns at ss_cold} 0 -545 0 0 0.2 0.2 {}
 T {cross pair 0.60/0.13 N and P; reset devices 0.30/0.13 hold every node at VDD while SAE is low} 0 -520 0 0 0.2 0.2 {}
-T {SN/SP inverters 0.15 N, 0.60 P: low trip point, so the common-mode dip of the latch never sets the output latch} 0 -495 0 0 0.2 0.2 {}
+T {SN/SP inverters 0.15 N, 0.60 P: trip at mid supply, 0.52 to 0.68 V; near the offset the losing node dips to about the trip, and SNB/SPB pulse to at most 0.35 V, under the NOR latch's trip} 0 -495 0 0 0.2 0.2 {}
 T {NOR latch holds DOUT until the next read; DL above DLB pulls SN low and sets DOUT to 1} 0 -470 0 0 0.2 0.2 {}
 T {output inverters 0.3/0.6 and 0.6/1.2 drive DOUT and its wire} 0 -445 0 0 0.2 0.2 {}
 C {iopin.sym} -500 -700 0 0 {name=p1 lab=DL}

@@ -95,18 +95,26 @@ fails unless BL at 0 writes the cell and BL at the supply does not.
 
 The rows of the two benches in signoff/column.toml are given below. The
 goals read_margin_dl_high_mv and read_margin_dl_low_mv hold the column
-bench's smallest split at SAE (column_split, at ss_cold) above the offset's
-mean plus five sigma, in each direction, over the same mismatch samples.
+bench's smallest split at SAE over its five mismatch samples at ss_cold
+above the offset's mean plus five sigma of its 16 samples, for reads of a 1
+(split minus mean) and of a 0 (split plus mean).
 
-=================  ============================  ===================  ==========================
-Row                Figure                        Corners              Limit
-=================  ============================  ===================  ==========================
-sa_offset          sa_offset.offset_mv           tt, ss_cold          -5 to 5 mV
-sa_offset_mean     mean of 16 samples            ss_cold              stretch, feeds the goals
-sa_offset_sigma    sigma of 16 samples           ss_cold              stretch, feeds the goals
-column_split       column.split_mv               ss_cold              at least 100 mV
-write_margin       write_margin.write_margin_mv  sf_cold, ss_cold     at least 130 mV
-=================  ============================  ===================  ==========================
+======================  ============================  ================  ========================
+Row                     Figure                        Corners           Limit
+======================  ============================  ================  ========================
+sa_offset               sa_offset.offset_mv           tt, ss_cold       -5 to 5 mV
+sa_offset_mean          mean of 16 samples            ss_cold           stretch, feeds the goals
+sa_offset_sigma         sigma of 16 samples           ss_cold           stretch, feeds the goals
+column_split            column.split_mv               ss_cold           at least 100 mV
+column_split_mismatch   worst of 5 samples            ss_cold           at least 100 mV
+write_margin            write_margin.write_margin_mv  sf_cold, ss_cold  at least 160 mV
+======================  ============================  ================  ========================
+
+The write margin's limit is what threshold shifts of 100 mV against the
+write, on the pull-up that holds the cell and on the access device, took off
+the figure: 271 to 111 mV at sf_cold and 307 to 150 mV at ss_cold, in runs
+of this bench with gate offsets of 100 mV on the two devices of the
+extracted cell standing for the shifts.
 
 The retention host is built from kit cells on the drivers' supply and is held
 in reset through the hold. An sg13g2_dfrbpq_1 registers ready and drives ce.
@@ -143,7 +151,9 @@ trapezoidal integration (doc/design_notes.rst).
 ========
 
 The judges are tested in tests/ on cases in tests/cases/ (memcheck, snm,
-colcheck, and the layout-rule script's small layouts in rules).
+colcheck, the layout-rule script's small layouts in rules, and in
+bisection behavioural stand-ins of the cells with a known offset or write
+trip, on which the sa_offset and write_margin decks must find it).
 Each case has a known answer. A wrong bit, a missing read, a slow read in
 either order, a garbled or missing waveform, RELEASE left high, VGND off its
 DC value and a host whose reads leave the run's word order must each be

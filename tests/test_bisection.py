@@ -4,7 +4,6 @@
 
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -12,9 +11,6 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "bisection"
 STAND_INS = (CASES / "stand_ins.spice").read_text()
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None,
-                                reason="ngspice is not installed")
 
 
 def run(bench, tmp_path, vdd=1.2, replace=None, drop=None):

@@ -105,5 +105,9 @@ Magic's extraction with netgen on the column and each leaf. The project's own
 script (``scripts/rule_check.py``) also measures LU.b and the wide-metal
 spaces on the column's GDS (rows lu_b and wide_metal_space). The planted
 layout fault (``tests/faults/layout_bitline_contact.patch``) leaves out the
-bitcell's BLB via and must fail LVS. Antenna and density rules are not run,
-because signoff runs neither on these cells.
+bitcell's BLB via and must fail LVS. A second one
+(``tests/faults/layout_sae_riser.patch``) leaves out the sense amplifier's
+right SAE riser, which DRC and LVS accept, and must fail row sa_offset. A
+copy so patched read +41.3 mV at tt and +33.1 mV at ss_cold in bench
+sa_offset. Antenna and density rules are not run, because signoff runs
+neither on these cells.

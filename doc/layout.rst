@@ -35,9 +35,9 @@ sram_bitcell          10.6        4.62 x 1.20 um pitch (5.54 um2); the box
                                   overlap the neighbours
 sram_precharge        14.4
 sram_colmux           20.8
-sram_sense_amp        131.3       10.00 x 13.10 um, serves four columns
+sram_sense_amp        138.8       10.00 x 13.85 um, serves four columns
 sram_write_driver     48.1        10.00 x 4.78 um
-sram_critical_column  521.9       11.89 x 43.89 um
+sram_critical_column  530.8       11.89 x 44.64 um
 ====================  ==========  ========================================
 
 2. Bitcell
@@ -92,14 +92,44 @@ the extraction (DL 6.68 fF, DLB 6.91 fF).
 3. Sense amplifier and write driver
 ===================================
 
-The input pair of the StrongARM latch is drawn as a common centroid over two
-mirrored strips (X1 A TAIL B X2 and its image), each device in two fingers of
-0.5/0.26 um. The cross-coupled pairs are drawn ABBA with one 0.30 um finger
-in each strip, and the NMOS and PMOS gates share poly. Floating poly dummies
-stand at the row ends and between the halves of the input row. The reset
-devices sit at the ends of the PMOS row, so SN and SP differ slightly in
-wire length. The output latch's nodes Q and QN are labelled on Metal1, and
-SN and SP on Metal2.
+The StrongARM latch, its reset devices and the SN and SP inverters are drawn
+as two mirrored halves about x = 4.72 um, with DL's side on the left, so that
+every internal node (X1 and X2, SN and SP) sees the same wiring as its
+partner. From the bottom the rows are the input pair (X1, DL, TAIL, DLB, X2
+in one strip of 1.0/0.26 um gates, with poly dummies at both ends), the tail
+(two fingers of 0.5/0.13 um on SAE, TAIL on the axis), the cross-coupled
+NMOS, the PMOS row (X reset, cross-coupled PMOS, SN and SP reset), and the
+output row, whose SN and SP inverters sit on the axis between the NOR
+latch's QN side with the output buffer on the left and its Q side on the
+right.
+
+DL and DLB leave their Metal2 lines on Metal1 runs of equal length below the
+whole core and reach the input gates by poly. SAE runs on Metal1 below the
+cross-coupled NMOS and rises on two mirrored Metal2 risers to a poly bar over
+the reset gates. A VDD line on Metal2 screens DL from the right riser. SN and
+SP rise on mirrored Metal2 straps from the cross-coupled drains to the
+inverter gates. The cross-coupled gates take SN and SP on two Metal1 tracks,
+both over the substrate between the NMOS row and the N-well, and each strap
+crosses the other node's track once. A VSS strap on Metal2 midway between DL
+and DLB ties the inner VSS rail to the edge rail, and VDD crosses on Metal3
+above it, so both data lines see the same shield.
+
+The extracted offset without mismatch (bench sa_offset, the split of DL
+minus DLB at which DOUT flips) is given in the following table, against the
+previous drawing of the cell.
+
+==========  ==================  ==================
+Corner      Previous drawing    Mirrored halves
+==========  ==================  ==================
+tt          -49.7 mV            +2.1 mV
+ss_cold     -42.6 mV            +2.6 mV
+==========  ==================  ==================
+
+The remaining 2 to 3 mV comes mostly from the two cross-coupled gate tracks:
+the lower one couples about 0.02 fF more to SAE. The cell grew from 13.10 to
+13.85 um in height for the mirrored rows, and the column's tiling follows
+from the cell's height. The output latch's nodes Q and QN are labelled on
+Metal1, and SN and SP on Metal2.
 
 DL and DLB run on Metal2 through the full height of the sense amplifier and
 the write driver, which share their VSS rail and substrate tie by abutment.
@@ -112,8 +142,12 @@ Magic's extraction with netgen on the column and each leaf. The project's own
 script (``scripts/rule_check.py``) also measures LU.b and the wide-metal
 spaces on the column's GDS (rows lu_b and wide_metal_space). The planted
 layout fault (``tests/faults/layout_bitline_contact.patch``) leaves out the
-bitcell's BLB via and must fail LVS. Antenna and density rules are not run,
-because signoff runs neither on these cells.
+bitcell's BLB via and must fail LVS. A second one
+(``tests/faults/layout_sae_riser.patch``) leaves out the sense amplifier's
+right SAE riser, which DRC and LVS accept, and must fail row sa_offset. A
+copy so patched read +41.3 mV at tt and +33.1 mV at ss_cold in bench
+sa_offset. Antenna and density rules are not run, because signoff runs
+neither on these cells.
 
 A leaf that is clean alone can still break spacing rules at its neighbour's
 edge, so ``make tiles`` draws two tiles with the same script and runs the

@@ -221,16 +221,25 @@ def function(folder, vdd, pattern, words):
         raise BenchError("no access registered")
     memory = {word: s.word_data(word, 1 - pattern) for word in range(s.WORDS)}
     errors, reads = judge(wave, ops, memory, s.run_words(words))
-    start = ops[0][0]
-    stop = ops[-1][0] + s.CYCLE_NS
-    current = -wave.mean(SUPPLIES, start, stop)
+
+    # active current over the access cycles, without the idle one
+    cycles = [wave.mean(SUPPLIES, edge, edge + s.CYCLE_NS) for edge, *_ in ops]
+    current = -sum(cycles) / len(cycles)
     figures = {"errors": errors, "idd_active_ua": current * 1e6}
+
     guard = [f"word {word} written with {data:04b}, not the pattern's {s.word_data(word, pattern):04b}"
              for _, kind, word, data in ops if kind == "W" and data != s.word_data(word, pattern)]
     try:
         figures["access_ns"] = access_time(reads)
     except BenchError as error:
         guard.append(str(error))
+
+    # The slowest read starts the control from idle, so the access time must
+    # include one.
+    after_idle = [read for read in reads if read["settle"] is not None
+                  and wave.level("ce", read["edge"] - s.CYCLE_NS - SAMPLE_BEFORE_NS) == 0]
+    if not after_idle:
+        guard.append("no correct read after an idle cycle changed DOUT")
     return figures, guard
 
 

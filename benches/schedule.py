@@ -17,6 +17,10 @@ EDGE_NS = 0.1
 RESET_RELEASE_NS = 25.0
 FIRST_ACCESS_EDGE = 8
 
+# The function run starts one edge earlier, so that its idle cycle adds no
+# cycle to the run. Ready rises just after the fifth edge (110 ns).
+FUNCTION_FIRST_EDGE = FIRST_ACCESS_EDGE - 1
+
 # retention: hold, then the clock restarts and pd_req falls after an edge
 HOLD_NS = 10000.0
 WAKE_CLOCK_NS = HOLD_NS + 2.0
@@ -70,10 +74,15 @@ def run_words(words):
     raise ValueError(f"words must be {WORDS} or {ROWS}, not {words}")
 
 
-def function_ops(words):
-    """Write and read operations in cycle order, as (kind, word).
+IDLE = ("I", None)
 
-    Each read is of a word whose row-mates in the run are already written."""
+
+def function_ops(words):
+    """Write, read and idle operations in cycle order, as (kind, word).
+
+    Each read is of a word whose row-mates in the run are already written.
+    The last read follows an idle cycle (ce low), because a read that starts
+    the control from idle is the slowest one, and it changes DOUT."""
     order = run_words(words)
     ops = []
     if words == WORDS:
@@ -86,6 +95,7 @@ def function_ops(words):
             ops.append(("R", order[index - lag]))
     for word in order[len(order) - lag:]:
         ops.append(("R", word))
+    ops.insert(len(ops) - 1, IDLE)
     return ops
 
 

@@ -23,6 +23,13 @@ timing in ``benches/schedule.py``. ``benches/memcheck.py`` samples the pins 1
 ns before each rising edge, keeps its own copy of the memory and prints the
 figures. It takes the access time as the last DOUT crossing of half the
 supply after the read's edge, and only from correct reads that change DOUT.
+A read that follows an idle cycle is the slowest kind when the CE register
+limits the word-line timing, so the function run ends with one (word 63
+after word 62 or 59, which differ in every bit), and its judge fails unless
+a correct read after an idle cycle changed DOUT. The run starts one edge
+earlier than the startup bench's accesses, so the idle cycle adds no cycle
+(ready rises just after the fifth edge). The active current is the mean
+over the access cycles and leaves the idle cycle out.
 
 2. Benches
 ==========
@@ -33,10 +40,11 @@ The benches and the figures they print are listed below.
 Bench       Run                                                                 Figures
 ==========  ==================================================================  =========================
 function    Reset release at 25 ns, cells preloaded with the complement of the  errors, access_ns,
-            pattern, first access at the eighth edge. Writes word w and reads   idd_active_ua
+            pattern, first access at the seventh edge. Writes word w and reads  idd_active_ua
             an earlier word whose row-mates in the run are all written (64
             words: w - 4, then 60 to 63; 16 words: one a row in column group
-            floor(r/2) mod 4, the previous word).
+            floor(r/2) mod 4, the previous word). The last read follows one
+            idle cycle with ce low.
 retention   Starts in Power-down with the data held, DOUT set to the            errors, idd_pd_na,
             complement of the first word read and the clock stopped. Holds 10   wake_ns, and the guard
             us, restarts the clock and lowers pd_req 0.1 ns after the second    figures below
@@ -106,8 +114,10 @@ trapezoidal integration (doc/design_notes.rst).
 The judges are tested in tests/ on cases in tests/cases/ (memcheck, snm,
 colcheck, and the layout-rule script's small layouts in rules).
 Each case has a known answer. A wrong bit, a missing read, a slow read in
-either order, a garbled or missing waveform, RELEASE left high, VGND off its
-DC value and a host whose reads leave the run's word order must each be
-caught, and a wake whose ready comes one edge late must read every word.
+either order or after the idle cycle, a run without a read after an idle
+cycle, a garbled or missing waveform, RELEASE left high, VGND off its DC
+value and a host whose reads leave the run's word order must each be
+caught. Current drawn in the idle cycle must stay out of the active current,
+and a wake whose ready comes one edge late must read every word.
 tests/test_generated.py checks that the committed decks and array netlists
 equal their generators' output.

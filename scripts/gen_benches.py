@@ -70,6 +70,10 @@ def access_changes(ops, first_edge, origin=0.0):
     changes = {pin: [] for pin in INPUT_PINS}
     for index, (kind, word) in enumerate(ops):
         time = s.edge_ns(first_edge + index - 1, origin) + s.CYCLE_NS / 2
+        if kind == "I":
+            changes["ce"].append((time, 0))
+            changes["we"].append((time, 0))
+            continue
         changes["ce"].append((time, 1))
         changes["we"].append((time, 1 if kind == "W" else 0))
         for bit in range(6):
@@ -214,11 +218,13 @@ def tran(stop_ns):
 
 def function_block(words):
     ops = s.function_ops(words)
-    first = s.FIRST_ACCESS_EDGE
+    first = s.FUNCTION_FIRST_EDGE
     last_edge = first + len(ops)
     edges = [s.edge_ns(k) for k in range(last_edge + 1)]
     changes = access_changes(ops, first)
-    parts = [f"* {words} words, {len(ops)} accesses", clock_driver(clock(edges))]
+    accesses = sum(1 for kind, _ in ops if kind != "I")
+    parts = [f"* {words} words, {accesses} accesses and an idle cycle before the last read",
+             clock_driver(clock(edges))]
     for pin in INPUT_PINS:
         parts.append(driver(pin, pwl(0, changes[pin])))
     parts.append(tran(s.edge_ns(last_edge) + 2.0))

@@ -47,6 +47,25 @@ def test_function_worst_access_in_either_order(case):
     assert figures["access_ns"] == pytest.approx(3.4, abs=0.02)
 
 
+def test_function_read_after_idle_is_timed():
+    code, figures, _ = run("function", "function_slow_after_idle")
+    assert code == 0
+    assert figures["access_ns"] == pytest.approx(3.4, abs=0.02)
+
+
+def test_function_without_read_after_idle_fails():
+    code, figures, stderr = run("function", "function_no_idle")
+    assert code != 0
+    assert figures["errors"] == 0
+    assert "idle" in stderr
+
+
+def test_function_idle_cycle_left_out_of_active_current():
+    code, figures, _ = run("function", "function_idle_current")
+    assert code == 0
+    assert figures["idd_active_ua"] == pytest.approx(50.0, rel=0.01)
+
+
 def test_function_wrong_bit_counts_one():
     code, figures, _ = run("function", "function_wrong_bit")
     assert code == 0

@@ -38,6 +38,7 @@ def test_reads_follow_their_row_mates():
         for kind, word in s.function_ops(words):
             if kind == "W":
                 written.add(word)
+            if kind != "R":
                 continue
             mates = {other for other in run if s.word_row(other) == s.word_row(word)}
             assert mates <= written
@@ -48,6 +49,18 @@ def test_every_word_written_and_read_once():
         ops = s.function_ops(words)
         assert sorted(word for kind, word in ops if kind == "W") == sorted(s.run_words(words))
         assert sorted(word for kind, word in ops if kind == "R") == sorted(s.run_words(words))
+
+
+@pytest.mark.parametrize("words", [16, 64])
+@pytest.mark.parametrize("pattern", [0, 1])
+def test_one_idle_cycle_before_a_read_that_changes_dout(words, pattern):
+    ops = s.function_ops(words)
+    idle = [index for index, op in enumerate(ops) if op == s.IDLE]
+    assert len(idle) == 1
+    before = [op for op in ops[:idle[0]] if op[0] == "R"][-1]
+    after = ops[idle[0] + 1]
+    assert after[0] == "R"
+    assert s.word_data(before[1], pattern) ^ s.word_data(after[1], pattern) == 0b1111
 
 
 def test_checkerboard_inverse_differs_in_every_bit():

@@ -44,7 +44,7 @@ C {opin.sym} -1400 -310 0 0 {name=p34 lab=D2}
 C {opin.sym} -1400 -280 0 0 {name=p35 lab=D3}
 C {iopin.sym} -1400 -250 0 0 {name=p36 lab=VDD}
 C {iopin.sym} -1400 -220 0 0 {name=p37 lab=VSS}
-T {XCKBUF buf_4: twelve register clocks, the precharge gate and the word-line delay} -900 -1340 0 0 0.2 0.2 {}
+T {XCKBUF buf_4: eleven register clocks, the precharge gate and the word-line delay} -900 -1340 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_4.sym} -800 -1280 0 0 {name=XCKBUF VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -840 -1280 0 1 {name=l1 lab=CLK}
 C {lab_pin.sym} -760 -1280 0 0 {name=l2 lab=CKB}
@@ -86,9 +86,9 @@ C {lab_pin.sym} -890 -600 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} -710 -640 0 0 {name=l31 lab=RA3}
 C {lab_pin.sym} -710 -620 0 0 {name=l32 lab=RA_N3}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -800 -520 0 0 {name=XREGCE VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -890 -540 0 1 {name=l33 lab=CKB}
+C {lab_pin.sym} -890 -540 0 1 {name=l33 lab=CLK}
 C {lab_pin.sym} -890 -520 0 1 {name=l34 lab=CE}
-C {lab_pin.sym} -890 -500 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} -890 -500 0 1 {name=l35 lab=SLEEP_N}
 C {lab_pin.sym} -710 -540 0 0 {name=l36 lab=CE_Q}
 C {lab_pin.sym} -710 -520 0 0 {name=l37 lab=CE_QN}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -800 -420 0 0 {name=XREGWE VDD=VDD VSS=VSS prefix=sg13g2_}
@@ -154,21 +154,18 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} -200 -560 0 0 {name=XSELN3 VDD=VDD VSS=VS
 C {lab_pin.sym} -260 -580 0 1 {name=l84 lab=A_Q1}
 C {lab_pin.sym} -260 -540 0 1 {name=l85 lab=A_Q0}
 C {lab_pin.sym} -140 -560 0 0 {name=l86 lab=SEL_N3}
-T {XSLEEPINV, XACT: SLEEP holds the word lines, SAE and WEN low whatever CE was} 300 -1340 0 0 0.2 0.2 {}
+T {XSLEEPINV: SLEEP resets the CE register, so the word lines, SAE and WEN stay low whatever CE was} 300 -1340 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 -1280 0 0 {name=XSLEEPINV VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 360 -1280 0 1 {name=l87 lab=SLEEP}
 C {lab_pin.sym} 440 -1280 0 0 {name=l88 lab=SLEEP_N}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 400 -1180 0 0 {name=XACT VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 340 -1200 0 1 {name=l89 lab=CE_Q}
-C {lab_pin.sym} 340 -1160 0 1 {name=l90 lab=SLEEP_N}
-C {lab_pin.sym} 460 -1180 0 0 {name=l91 lab=ACT}
+T {XREGCE takes CLK ahead of XCKBUF, so CE_Q settles about 50 ps before CKD rises: a read after an idle cycle starts as early as any other, and WLEN cannot pulse on the edge at which CE falls} 300 -1220 0 0 0.2 0.2 {}
 T {XWLDLY dlygate4sd1_1: holds WLEN back past clock-to-Q and the predecode, so no old row glitches} 300 -1080 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 400 -1020 0 0 {name=XWLDLY VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 360 -1020 0 1 {name=l92 lab=CKB}
 C {lab_pin.sym} 440 -1020 0 0 {name=l93 lab=CKD}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 400 -920 0 0 {name=XWLNAND VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 340 -940 0 1 {name=l94 lab=CKD}
-C {lab_pin.sym} 340 -900 0 1 {name=l95 lab=ACT}
+C {lab_pin.sym} 340 -900 0 1 {name=l95 lab=CE_Q}
 C {lab_pin.sym} 460 -920 0 0 {name=l96 lab=WLEN_N}
 T {XWLENDRV inv_2: 16 decoder gates plus 6 fF of wire} 300 -860 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 400 -820 0 0 {name=XWLENDRV VDD=VDD VSS=VSS prefix=sg13g2_}

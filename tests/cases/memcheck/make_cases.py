@@ -56,7 +56,11 @@ def write(path, traces, constants, stop_ns, vecnames=True):
         columns.append(values)
     for name in BRANCHES:
         names.append(name)
-        columns.append(np.full(len(grid), constants[name]))
+        if name in traces:
+            times, levels = zip(*traces[name].points)
+            columns.append(np.interp(grid, times, levels))
+        else:
+            columns.append(np.full(len(grid), constants[name]))
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w") as out:
         if vecnames:
@@ -79,8 +83,9 @@ def accesses(ops, first_edge, origin, traces, memory, delays, flips=(), skip=(),
     for index, (kind, word) in enumerate(ops):
         edge = s.edge_ns(first_edge + index, origin)
         setup = edge - s.CYCLE_NS / 2 if launch is None else edge - s.CYCLE_NS + launch
-        if index in skip:
+        if index in skip or kind == "I":
             traces["ce"].step(setup, 0)
+            traces["we"].step(setup, 0)
             continue
         traces["ce"].step(setup, VDD)
         traces["we"].step(setup, VDD if kind == "W" else 0)
@@ -128,18 +133,28 @@ ACTIVE = {"vvdda#branch": -20e-6, "vvdd#branch": -25e-6, "vvddseq#branch": -5e-6
           "sleep": 0.0, "release": VDD, "pd_req": 0.0, "xdut.vgnd": 0.0}
 
 
-def function_case(name, delays, flips=(), skip=(), pattern=0, garble=False):
+def function_case(name, delays, flips=(), skip=(), pattern=0, garble=False, idle=True,
+                  idle_current=None):
+    """idle False drops the run's idle cycle; idle_current sets VDD's current
+    during it."""
     ops = s.function_ops(16)
+    if not idle:
+        ops = [op for op in ops if op[0] != "I"]
     traces = fresh(["clk", "ce", "we"] + [f"a{b}" for b in range(6)]
                    + [f"din{b}" for b in range(s.BITS)] + [f"dout{b}" for b in range(s.BITS)]
                    + ["ready"])
-    traces["ready"].step(150.0, VDD)
+    traces["ready"].step(s.edge_ns(5) + 0.3, VDD)
     for bit in range(s.BITS):
         traces[f"dout{bit}"].points = [(0.0, VDD)]
+    if idle_current is not None:
+        edge = s.edge_ns(s.FUNCTION_FIRST_EDGE + ops.index(s.IDLE))
+        traces["vvdd#branch"] = Trace(ACTIVE["vvdd#branch"])
+        traces["vvdd#branch"].step(edge, idle_current)
+        traces["vvdd#branch"].step(edge + s.CYCLE_NS, ACTIVE["vvdd#branch"])
     memory = {"pattern": pattern}
     memory.update({word: s.word_data(word, 1 - pattern) for word in range(s.WORDS)})
-    accesses(ops, s.FIRST_ACCESS_EDGE, 0.0, traces, memory, delays, flips, skip)
-    last = s.FIRST_ACCESS_EDGE + len(ops)
+    accesses(ops, s.FUNCTION_FIRST_EDGE, 0.0, traces, memory, delays, flips, skip)
+    last = s.FUNCTION_FIRST_EDGE + len(ops)
     clock(traces, last)
     path = HERE / name / "function.txt"
     write(path, traces, ACTIVE, s.edge_ns(last) + 2.0)
@@ -198,6 +213,9 @@ def main():
     function_case("function_wrong_bit", [2.5], flips=(5,))
     function_case("function_missing_read", [2.5], skip=(20,))
     function_case("function_garbled", [2.5], garble=True)
+    function_case("function_slow_after_idle", [2.5] * 15 + [3.4])
+    function_case("function_no_idle", [2.5], idle=False)
+    function_case("function_idle_current", [2.5], idle_current=-500e-6)
     retention_case("retention_good")
     retention_case("retention_vgnd_drift", vgnd_end=0.158)
     retention_case("retention_release_high", release_high=True)

@@ -48,7 +48,7 @@ T {XCKBUF buf_4: eleven register clocks, the precharge gate and the word-line de
 C {sg13g2_stdcells/sg13g2_buf_4.sym} -800 -1280 0 0 {name=XCKBUF VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -840 -1280 0 1 {name=l1 lab=CLK}
 C {lab_pin.sym} -760 -1280 0 0 {name=l2 lab=CKB}
-T {XREG* dfrbp_1: reset tied off, the macro is idle under SLEEP until the first access} -900 -1200 0 0 0.2 0.2 {}
+T {XREG* dfrbp_1: reset tied off except on XREGCE, the macro is idle under SLEEP until the first access} -900 -1200 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -800 -1120 0 0 {name=XREGA0 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -890 -1140 0 1 {name=l3 lab=CKB}
 C {lab_pin.sym} -890 -1120 0 1 {name=l4 lab=A0}

@@ -158,7 +158,7 @@ T {XSLEEPINV: SLEEP resets the CE register, so the word lines, SAE and WEN stay 
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 -1280 0 0 {name=XSLEEPINV VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 360 -1280 0 1 {name=l87 lab=SLEEP}
 C {lab_pin.sym} 440 -1280 0 0 {name=l88 lab=SLEEP_N}
-T {XREGCE takes CLK ahead of XCKBUF, so CE_Q settles about 50 ps before CKD rises: a read after an idle cycle starts as early as any other, and WLEN cannot pulse on the edge at which CE falls} 300 -1220 0 0 0.2 0.2 {}
+T {XREGCE takes CLK ahead of XCKBUF, so CE_Q settles 40 to 110 ps before CKD rises at the five corners: a read after an idle cycle starts as early as any other, and WLEN cannot pulse on the edge at which CE falls} 300 -1220 0 0 0.2 0.2 {}
 T {XWLDLY dlygate4sd1_1: holds WLEN back past clock-to-Q and the predecode, so no old row glitches} 300 -1080 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 400 -1020 0 0 {name=XWLDLY VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 360 -1020 0 1 {name=l92 lab=CKB}

@@ -72,10 +72,15 @@ def run_words(words):
     raise ValueError(f"words must be {WORDS} or {ROWS}, not {words}")
 
 
-def function_ops(words):
-    """Write and read operations in cycle order, as (kind, word).
+IDLE = ("I", None)
 
-    Each read is of a word whose row-mates in the run are already written."""
+
+def function_ops(words):
+    """Write, read and idle operations in cycle order, as (kind, word).
+
+    Each read is of a word whose row-mates in the run are already written.
+    The last read follows an idle cycle (ce low), because a read that starts
+    the control from idle is the slowest one, and it changes DOUT."""
     order = run_words(words)
     ops = []
     if words == WORDS:
@@ -88,6 +93,7 @@ def function_ops(words):
             ops.append(("R", order[index - lag]))
     for word in order[len(order) - lag:]:
         ops.append(("R", word))
+    ops.insert(len(ops) - 1, IDLE)
     return ops
 
 

@@ -453,3 +453,91 @@ stepping at once (``.option noopiter``), and the retention bench takes VGND's
 DC value from the first point of its own run. The operating point of the
 function run fell from about 90 s to about 25 s, with every figure unchanged
 (doc/cost.rst).
+
+
+23. A read after an idle cycle waited for the CE register
+=========================================================
+
+The word-line NAND took the delayed clock CKD and the AND of the CE
+register's output with SLEEP_N. After a cycle with CE low, CE_Q rose after
+CKD (0.340 against 0.262 ns at tt, 0.553 against 0.423 ns at ss_cold), so
+WLEN rose 0.16 ns (tt) and 0.27 ns (ss_cold) later than in any other read,
+and the same race pulsed WLEN to 0.46 V on the edge at which CE fell. The
+function bench had no read after an idle cycle. With one, its 16-word run at
+ss_cold (pattern 1) read 2.935 ns there against 2.688 ns elsewhere.
+
+Fix: the CE register is clocked from CLK ahead of the clock buffer and reset
+by SLEEP, which replaces the AND. CE_Q now leads CKD by 41 ps (ff_hot) to 78
+ps (ss_cold), WLEN rises at the same time after every edge and no longer
+pulses (at most 1 mV). The function run ends with a read after an idle
+cycle, and its judge fails a run without one. The timing of a short copy of
+the function deck (extracted leaves, trtol=1, times from the CLK pin) is
+given in the following table.
+
+=====================  =======  ======================  =======================
+Corner                 Control  Read after a read:      Read after idle:
+                                WLEN / DOUT (ns)        WLEN / DOUT (ns)
+=====================  =======  ======================  =======================
+tt, pattern 0          before   0.431 / 1.633           0.594 / 1.693
+tt, pattern 0          after    0.430 / 1.634           0.431 / 1.532
+ss_cold, pattern 1     before   0.684 / 2.450           0.952 / 2.883
+ss_cold, pattern 1     after    0.682 / 2.448           0.685 / 2.621
+=====================  =======  ======================  =======================
+
+
+24. The node named by a timestep stop is the netlist's first free node
+======================================================================
+
+The stop of note 21 named ``xdut.xctrl.xckbuf.net1``, as did the startup
+stops of notes 8 and 17. ngspice names the first node, in netlist order, that
+fails its convergence test, and that node is the first free node of every
+macro deck, straight after the supplies. With the clock high it sits at 0 V,
+where its tolerance is 1 uV, so it is named whenever Newton fails anywhere.
+A rerun of the stopped deck with every node saved from 2,700 ns stopped at
+the same 2,711.29 ns with the buffer idle (net1 at 0 V, CKB at 1.2 V), while
+SAE rose from 0.25 to 0.76 V in one 59 ps step and all four sense amplifiers
+began to resolve. No fault was found in the buffer.
+
+Fix: none in the buffer. With the control of note 23 the same instance runs
+to its end at the bench's own settings (Runs outside CI, Section 1). A stop
+of this kind can come back on another instance, where it will again name
+net1, and a stop in CI fails its row.
+
+
+25. The sense amplifier's offset came from its wiring
+=====================================================
+
+With no mismatch, the extracted amplifier flipped at a DL minus DLB split of
+-49.7 mV at tt and -42.6 mV at ss_cold (bench sa_offset), against -0.4 mV on
+the schematic. DL and DLB arrived on Metal1 runs of different length, an SAE
+riser ran beside DL alone, DL's shield was VSS and DLB's VDD, and a bridge of
+one internal node crossed the other. On that extraction, 0.1 fF more on SN
+alone moved the offset 16 mV, and 0.1 fF from SN to SAE moved it 59 mV, so no
+patch of the old wiring could reach 5 mV.
+
+Fix: the latch, its reset devices and the SN and SP inverters are drawn as
+two mirrored halves, DL and DLB run on equal Metal1 below the core, SAE rises
+on two mirrored risers, and one VSS strap midway between DL and DLB shields
+both. The extracted offset is +2.1 mV at tt and +2.6 mV at ss_cold, and 2.1
+to 2.6 mV at all five corners. The cell grew from 13.10 to 13.85 um. Row
+sa_offset holds it within 5 mV, and the planted fault
+``tests/faults/layout_sae_riser.patch`` (one riser left out, which DRC and
+LVS accept) must fail that row.
+
+
+26. Neighbouring bitcells broke the spacing rules
+=================================================
+
+The word-line contact stack stopped 0.03 to 0.04 um inside the bitcell's side
+edges, so neighbouring columns put two stacks 0.08 um apart. A 4 by 2 tile
+then broke Gat.b, M1.b, M3.b, V1.b and V2.b, and the precharge n-wells of
+neighbouring columns broke NW.b1. The substrate tie and the VSS line sat on
+the BL side only, so BL carried 12.9 fF and BLB 11.6 fF with the mux leg off.
+
+Fix: the stack is centred on the side edge and shared, its poly pad spans
+both access-gate heights so that mirrored and repeated columns meet on the
+same shapes, and the precharge and mux n-wells span the full width. The
+substrate tie and VSS line have their images on the BLB side. The cell
+narrowed from 5.00 to 4.62 um. BL and BLB agree within 1.1% with the mux leg
+off and 1.5% with it on (rows bitline_balance_off and bitline_balance_on),
+and ``make tiles`` keeps both tiles clean in the kit's decks.

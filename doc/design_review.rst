@@ -263,3 +263,66 @@ as the table gives.
      - It runs ``make -j2 -O signoff``, which signs off every configuration
        in signoff/.
      - .ci/run, which runs the README's test command.
+
+5. Repairs to the drawn column, the slowest read and CI's cost
+==============================================================
+
+A review of the landed design found the cases below in the drawn column, the
+function bench and CI's cost. Each is repaired and covered as the table
+gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 30 34
+
+   * - Case
+     - Fix
+     - Covered by
+   * - A 4 by 2 tile of bitcells broke Gat.b, M1.b, M3.b, V1.b and V2.b, and
+       a 4-column slice broke NW.b1 between the precharge n-wells.
+     - Word-line contact stack centred on the side edge and shared, precharge
+       and mux n-wells across the full width, cell 4.62 um wide (design note
+       26).
+     - ``make tiles`` (kit decks on both tiles, 0 markers), run by ``make
+       all`` in CI, and Runs outside CI, Section 4.
+   * - The extracted sense amplifier's offset was -49.7 mV at tt and -42.6 mV
+       at ss_cold, from its wiring.
+     - Mirrored halves, equal data-line runs, mirrored SAE risers and one
+       shield for both lines (design note 25).
+     - Row sa_offset (+2.1 and +2.6 mV), the planted fault
+       ``layout_sae_riser.patch``, and the read-margin goals from the worst
+       mismatch split, the offset's mean and five sigma of 16 samples.
+   * - BL carried 12.9 fF and BLB 11.6 fF with the mux leg off.
+     - Substrate tie and VSS line imaged on the BLB side (design note 26).
+     - Rows bitline_balance_off and bitline_balance_on (within 2%, extracted
+       column, every corner).
+   * - A read after an idle cycle was 0.16 to 0.27 ns slower than any other,
+       and read_access never saw it. WLEN also pulsed to 0.46 V when CE fell.
+     - CE register clocked from CLK and reset by SLEEP (design note 23).
+     - The function run's read after an idle cycle, the judge's guard that
+       fails a run without one, and its test cases.
+   * - A mismatch run stopped with "Timestep too small" at the control's
+       clock buffer.
+     - None in the buffer, which was idle at the stop; the named node is the
+       first free node of the netlist (design note 24).
+     - The rerun of that instance at the bench's own settings (Runs outside
+       CI, Section 1).
+   * - No bench measured the write margin.
+     - Bench write_margin on the extracted bitcell: the highest BL level at
+       which a 10 ns word-line pulse still flips the cell, BLB at the supply.
+     - Row write_margin (at least 160 mV, the margin that 100 mV threshold
+       shifts against the write take off) at sf_cold and ss_cold.
+   * - The testbench page said the startup bench uses trapezoidal
+       integration, and the sense amplifier's schematic called its output
+       inverters' trip point low.
+     - Both corrected. The inverters trip at 0.52 to 0.68 V, mid-supply, and
+       keep their sizing, because the losing node dips only to about the
+       trip and a smaller NMOS lowers the trip only to 0.50 V.
+     - The testbench page and the schematic's comments.
+   * - CI took 2,822 to 2,884 s here, and 7,235 s on a slower machine with
+       another simulation beside it.
+     - Each macro run pays its operating point once and cheaply, the
+       function bench starts in Active, the holds take 50 ns steps, the
+       column bench runs at trtol=3, and each configuration runs with a
+       fixed number of jobs (doc/cost.rst Section 8).
+     - The CI run on a clean clone recorded in doc/cost.rst Section 8.

@@ -284,7 +284,7 @@ gives.
        and mux n-wells across the full width, cell 4.62 um wide (design note
        26).
      - ``make tiles`` (kit decks on both tiles, 0 markers), run by ``make
-       all`` in CI, and Runs outside CI, Section 4.
+       all`` in CI, and Runs outside CI, Section 5.
    * - The extracted sense amplifier's offset was -49.7 mV at tt and -42.6 mV
        at ss_cold, from its wiring.
      - Mirrored halves, equal data-line runs, mirrored SAE risers and one
@@ -317,7 +317,8 @@ gives.
        inverters' trip point low.
      - Both corrected. The inverters trip at 0.52 to 0.68 V, mid-supply, and
        keep their sizing, because the losing node dips only to about the
-       trip and a smaller NMOS lowers the trip only to 0.50 V.
+       trip, and a 0.15 um PMOS with a 0.6 um NMOS lowers the trip only to
+       0.50 to 0.56 V.
      - The testbench page and the schematic's comments.
    * - CI took 2,822 to 2,884 s here, and 7,235 s on a slower machine with
        another simulation beside it.

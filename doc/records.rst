@@ -254,3 +254,34 @@ and ``make netlists``, with
 ``signoff sim signoff/column.toml column --corner CORNERS --samples 0`` and,
 for the mismatch run, ``--corner ss_cold --samples 5``. Each column run took
 about 6 minutes of CPU.
+
+5. Tiles of the drawn leaves
+============================
+
+``make tiles`` draws a 4 by 2 tile of bitcells (sram_tile_bitcell) and a
+4-column slice of two rows with precharge and mux legs (sram_tile_slice) in
+the same Magic script as the column, with odd columns mirrored about their
+left edge and odd rows about their bottom edge, and runs the kit's main and
+maximal KLayout decks on each (deck defaults, one thread). The marker counts
+before and after the bitcell's redraw (design note 26) are given in the
+following table.
+
+==================================  ===================================  =====
+Tile                                Before                               After
+==================================  ===================================  =====
+bitcell 4 by 2, columns mirrored    Gat.b 10, M1.b 6, M3.b 6, V1.b 6,    0
+                                    V2.b 6 (34)
+bitcell 4 by 2, columns repeated    Gat.b 24, M1.b 6, M3.b 6, V1.b 6,    0
+                                    V2.b 6 (48)
+slice, columns mirrored             the bitcell's 34 and NW.b1 3 (37)    0
+slice, columns repeated             51                                   0
+==================================  ===================================  =====
+
+The rows with repeated columns were one-off runs of the same decks on tiles
+drawn without the mirroring, and are not part of the target. ``make all``
+runs ``make tiles`` and fails on any marker, so every CI run repeats the
+mirrored rows. The command was:
+
+.. code-block:: sh
+
+   make tiles

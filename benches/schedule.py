@@ -13,8 +13,8 @@ CYCLE_NS = 20.0
 FIRST_EDGE_NS = 10.0
 EDGE_NS = 0.1
 
-# startup: accesses begin once ready has had time to rise after reset
-FIRST_ACCESS_EDGE = 8
+# startup: accesses begin at the edge after the one that raises ready
+FIRST_ACCESS_EDGE = 6
 
 # function: the sequencer starts in Active, so accesses begin at once
 FUNCTION_FIRST_EDGE = 1
@@ -26,12 +26,13 @@ REQUEST_EDGE = 2
 REQUEST_AFTER_EDGE_NS = 0.1
 FIRST_READ_EDGE = REQUEST_EDGE + 4
 
-# startup: supply ramp with the clock running, reset released after it, then
-# power-down entry from VGND at VSS
+# startup: supply ramp with the clock running, reset released 30 ns after
+# it, then power-down entry from VGND at VSS, which the sequencer reaches at
+# the sixth edge after pd_req rises
 RAMP_NS = 2000.0
-STARTUP_RESET_EDGE = 110
+STARTUP_RESET_EDGE = 102
 STARTUP_WORDS = (0, 22, 41, 63)
-ENTRY_CLOCK_EDGES = 10
+ENTRY_CLOCK_EDGES = 8
 SETTLE_NS = 20000.0
 
 

@@ -4,10 +4,16 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations run side by side (make -j2 -O signoff), so the short
-# column runs fill the cores that the macro's long runs leave idle.
+# The configurations run side by side (make -j2 -O signoff). The macro's two
+# 64-word function runs are its longest and start first, so the macro takes
+# eight jobs and the column two, and the short column runs fill the cores
+# that the macro's tail leaves idle (doc/cost.rst).
+JOBS_sram   := 8
+JOBS_column := 2
+JOBS        := 2
+
 .PHONY: signoff
 signoff: $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
 signoff-%: signoff/%.toml
-	signoff run $<
+	signoff run $< -j $(or $(JOBS_$*),$(JOBS))

@@ -97,6 +97,12 @@ def test_function_missing_file_fails():
     assert not figures
 
 
+def test_function_access_before_ready_fails():
+    code, _, stderr = run("function", "function_ready_late")
+    assert code != 0
+    assert "ready is low" in stderr
+
+
 def test_function_without_words_fails():
     code, _, stderr = run("function", "function_good", WORDS="")
     assert code != 0

@@ -134,16 +134,20 @@ ACTIVE = {"vvdda#branch": -20e-6, "vvdd#branch": -25e-6, "vvddseq#branch": -5e-6
 
 
 def function_case(name, delays, flips=(), skip=(), pattern=0, garble=False, idle=True,
-                  idle_current=None):
+                  idle_current=None, ready_edge=None):
     """idle False drops the run's idle cycle; idle_current sets VDD's current
-    during it."""
+    during it; ready_edge raises ready just after that edge instead of at the
+    start."""
     ops = s.function_ops(16)
     if not idle:
         ops = [op for op in ops if op[0] != "I"]
     traces = fresh(["clk", "ce", "we"] + [f"a{b}" for b in range(6)]
                    + [f"din{b}" for b in range(s.BITS)] + [f"dout{b}" for b in range(s.BITS)]
                    + ["ready"])
-    traces["ready"].step(s.edge_ns(5) + 0.3, VDD)
+    traces["ready"] = Trace(VDD)
+    if ready_edge is not None:
+        traces["ready"] = Trace(0.0)
+        traces["ready"].step(s.edge_ns(ready_edge) + 0.3, VDD)
     for bit in range(s.BITS):
         traces[f"dout{bit}"].points = [(0.0, VDD)]
     if idle_current is not None:
@@ -205,6 +209,7 @@ def retention_case(name, vgnd_end=0.150, release_high=False, delay=2.0,
 
 def main():
     function_case("function_good", [2.5, 2.5, 3.1, 2.5, 2.5])
+    function_case("function_ready_late", [2.5], ready_edge=3)
     function_case("function_slow_last", [2.5] * 13 + [3.4, 2.5, 2.5])
     function_case("function_slow_first", [3.4] + [2.5] * 15)
     function_case("function_wrong_bit", [2.5], flips=(5,))

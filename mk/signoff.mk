@@ -6,9 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side (make -j2 -O signoff). The macro's two
 # 64-word function runs are its longest and start first, so the macro takes
-# eight jobs and the column two, and the short column runs fill the cores
-# that the macro's tail leaves idle (doc/cost.rst).
-JOBS_sram   := 8
+# a job for every core and the column two, which keeps the long runs near a
+# core each (doc/cost.rst).
+JOBS_sram   := $(shell nproc)
 JOBS_column := 2
 JOBS        := 2
 

@@ -541,3 +541,22 @@ substrate tie and VSS line have their images on the BLB side. The cell
 narrowed from 5.00 to 4.62 um. BL and BLB agree within 1.1% with the mux leg
 off and 1.5% with it on (rows bitline_balance_off and bitline_balance_on),
 and ``make tiles`` keeps both tiles clean in the kit's decks.
+
+
+27. A shorter supply ramp or longer steps stopped the startup bench
+===================================================================
+
+The startup bench's 2 us ramp with the clock running is about half of its
+CPU. With the control of note 23, a 1 us ramp stopped with "Timestep too
+small" at ss_cold (0.755 us) and sf_cold (0.584 us), and a 500 ns ramp
+(earlier control) at sf_cold (0.307 us), while tt, ff_hot and fs_hot ran
+through. The 2 us ramp with steps of up to 50 ns, which the retention bench
+takes in its hold, stopped at ss_cold 1.446 us into the ramp. Each stop named
+a node of the control's clock buffer, the netlist's first free nodes (note
+24).
+
+Fix: the ramp stays at 2 us and the startup bench keeps steps of up to 5 ns.
+Its cost is cut after the ramp instead: reset is released 30 ns after the
+ramp, the accesses begin at the edge after the one that raises ready, and the
+clock stops eight edges after pd_req rises, two after the sequencer reaches
+Power-down.

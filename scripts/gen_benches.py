@@ -10,8 +10,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import schedule as s  # noqa: E402
 
 TMAX_NS = 5.0
-# Holds with the clock stopped take steps of up to this; the retention and
-# startup figures at tt were the same as with 5 ns (doc/cost.rst).
+# The retention bench's hold, with the clock stopped, takes steps of up to
+# this; its figures at tt were the same as with 5 ns (doc/cost.rst). The
+# startup bench keeps 5 ns, because with 50 ns it stopped during its supply
+# ramp at ss_cold (design note 27).
 HOLD_TMAX_NS = 50.0
 INPUT_PINS = ["ce", "we"] + [f"a{i}" for i in range(6)] + [f"din{i}" for i in range(s.BITS)]
 
@@ -400,7 +402,7 @@ def startup_deck():
     out.append("* or without damping, stopped with \"timestep too small\" in the")
     out.append("* control's clock buffer during the ramp (design note 17).")
     out.append(".option trtol=7")
-    out.append(tran(s.edge_ns(wake_last, origin) + 2.0, HOLD_TMAX_NS))
+    out.append(tran(s.edge_ns(wake_last, origin) + 2.0))
     out.append("")
     out.append(control("startup"))
     out.append(".end")

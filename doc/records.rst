@@ -80,6 +80,29 @@ command took about 31 minutes on eight cores; the three hand runs took 20,
 
    make sweep-mismatch
 
+Pattern 0 was run again under the same samples once the CE register was
+clocked from CLK (design note 23) and the function bench started in Active
+(doc/cost.rst Section 8), at the bench's own settings (``trtol=7``). The
+results are given in the following table. The three runs took 25.5 to 26.1
+minutes each, side by side with five other ngspice runs.
+
+=========  =======  ======  =====  ============  ===============
+Corner     Pattern  Sample  Wrong  Access (ns)   Active current
+                            bits                 (uA)
+=========  =======  ======  =====  ============  ===============
+tt         0        0       0      1.669         76.09
+tt         0        1       0      1.677         76.45
+tt         0        2       0      1.638         76.22
+=========  =======  ======  =====  ============  ===============
+
+The instance that stopped, pattern 0 under sample 2, now runs to its end
+with every word read back. Pattern 1 was not run again. The command was:
+
+.. code-block:: sh
+
+   signoff sim signoff/sram.toml function --corner tt --at words=64 \
+       --at pattern=0 --samples 2 -j 3
+
 2. Crossings of the ranges
 ==========================
 

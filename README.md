@@ -141,9 +141,11 @@ described in doc/model.rst.
 ## 3. Layout
 
 The critical column is drawn by layout/sram_column.tcl (doc/layout.rst).
-The bitcell's pitch is 5.00 by 1.20 um (6.0 um2), and the column's bounding
-box is 489.4 um2 (about 11.15 by 43.89 um), as signoff reports it for the
-extracted layout. These sizes are reported and gated by no row.
+The bitcell's pitch is 4.62 by 1.20 um (5.54 um2), and the column's bounding
+box is 530.8 um2 (about 11.89 by 44.64 um), as signoff reports it for the
+extracted layout. These sizes are reported and gated by no row. A 4 by 2
+tile of bitcells and a 4-column slice with precharge and mux legs are clean
+in the kit's DRC decks (``make tiles``, run by ``make all``).
 
 ![critical column](doc/sram_critical_column.png)
 
@@ -164,7 +166,8 @@ On a fresh machine, the first command below simulates the whole macro at the
 typical corner (the function bench, both patterns, all 64 words) and prints
 its figures. The second is the test command, which builds everything from
 source, runs the unit tests and signs off every configuration in signoff/
-(sram.toml and column.toml, side by side, by `make -j2 -O signoff`).
+(sram.toml and column.toml, side by side, by `make -j2 -O signoff`, the
+macro with a job for every core and the column with two).
 
     $ make setup typical
     $ make setup all && python3 -m pytest -q tests && make -j2 -O signoff

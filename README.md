@@ -145,7 +145,7 @@ The bitcell's pitch is 4.62 by 1.20 um (5.54 um2), and the column's bounding
 box is 530.8 um2 (about 11.89 by 44.64 um), as signoff reports it for the
 extracted layout. These sizes are reported and gated by no row. A 4 by 2
 tile of bitcells and a 4-column slice with precharge and mux legs are clean
-in the kit's DRC decks (``make tiles``, run by ``make all``).
+in the kit's DRC decks (`make tiles`, run by `make all`).
 
 ![critical column](doc/sram_critical_column.png)
 

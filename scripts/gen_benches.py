@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import pathlib
+import random
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
@@ -360,6 +361,28 @@ def retention_deck():
 # Startup
 # ------------------------------------------------------------------------------
 
+POWER_UP_LEAN = "200m"
+
+
+def power_up_lean():
+    """A lean on one storage node of every cell and sense-amplifier latch at
+    zero supply, to a fixed pseudo-random side.
+
+    The drawn cell and latch are symmetric, so a ramp from zero without
+    mismatch holds them on their metastable point until they all resolve at
+    once and ngspice's step control fails (design note 28). A lean of 20 mV
+    decays before the cells have gain, 200 mV does not. Mismatch gives a
+    real array its lean."""
+    draw = random.Random(1)
+    lines = ["* power-up lean of every cell and sense-amplifier latch"]
+    for _, _, node in cells():
+        lines.append(f".ic v({node}.{draw.choice(('q', 'qb'))})={POWER_UP_LEAN}")
+    for bit in range(s.BITS):
+        node = f"xdut.xslice{bit}.xsa"
+        lines.append(f".ic v({node}.{draw.choice(('q', 'qn'))})={POWER_UP_LEAN}")
+    return "\n".join(lines)
+
+
 def startup_deck():
     ops = s.startup_ops()
     reads = [op for op in ops if op[0] == "R"]
@@ -396,6 +419,8 @@ def startup_deck():
     out.append(driver("pd_req", pwl(0, [(request_up, 1), (request_down, 0)])))
     for pin in INPUT_PINS:
         out.append(driver(pin, pwl(0, changes[pin])))
+    out.append("")
+    out.append(power_up_lean())
     out.append("")
     out.append("* Its only gated figure is the wrong bits, so it runs at the default")
     out.append("* truncation tolerance (doc/cost.rst). Trapezoidal integration, with")

@@ -560,3 +560,24 @@ Its cost is cut after the ramp instead: reset is released 30 ns after the
 ramp, the accesses begin at the edge after the one that raises ready, and the
 clock stops eight edges after pd_req rises, two after the sequencer reaches
 Power-down.
+
+
+28. The symmetric cell stopped the startup bench during its ramp
+================================================================
+
+Once the bitcell and the sense amplifier were drawn symmetric (notes 25 and
+26), the startup bench stopped with "Timestep too small" at ss_cold 1.446 us
+into its 2 us supply ramp, with 5 ns and with 50 ns steps alike (CI run on a
+clean clone at e55212d). Without mismatch, every cell and latch powers up on
+its metastable point, and all of them resolve at once when the supply gives
+them enough gain. Copies of the deck at ss_cold stopped at the same point,
+1.303 us, with reltol=1e-4, with trtol=1, with 1 ns steps, with rshunt=1e12
+(1.286 us) and with gmin=1e-11, so the stop is the circuit's event and not
+the step control's. A lean of 20 mV on one node of each cell at zero supply
+moved the stop to 1.303 us, and a lean of 200 mV ran through the ramp.
+
+Fix: the startup deck gives one storage node of every cell and of every
+sense amplifier's output latch 200 mV at zero supply, to a fixed
+pseudo-random side, as mismatch would in silicon. The cells then resolve
+early in the ramp, one at a time. The written words are overwritten after
+reset, so the lean sets only the power-up contents of the other words.

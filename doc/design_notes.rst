@@ -578,6 +578,6 @@ moved the stop to 1.303 us, and a lean of 200 mV ran through the ramp.
 
 Fix: the startup deck gives one storage node of every cell and of every
 sense amplifier's output latch 200 mV at zero supply, to a fixed
-pseudo-random side, as mismatch would in silicon. The cells then resolve
-early in the ramp, one at a time. The written words are overwritten after
-reset, so the lean sets only the power-up contents of the other words.
+pseudo-random side, as mismatch would in silicon. The written words are
+overwritten after reset, so the lean sets only the power-up contents of the
+other words.

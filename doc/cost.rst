@@ -208,3 +208,109 @@ from fbdd36c in two rearrangements of the model bench's main routine and in
 documents, took 2,822 s (47.0 minutes). Both configurations ended SIGNOFF
 PASS with their two faults caught each, and both tables of figures were
 equal to those of fbdd36c.
+
+8. Where the CPU goes
+=====================
+
+A macro run costs its devices times its Newton iterations. The macro and its
+sequencer are about 2,830 devices, and each iteration costs 20 to 30 ms on
+this machine, depending on how many other runs share it. A 20 ns cycle with
+accesses takes about 95 accepted points and 4.3 iterations a point, most of
+them in the nanosecond after each clock edge, so a function cycle costs 11
+to 14 s. The runs that one CI makes are given in the following table, with
+the wall time of each run in CI run D below (eight macro runs and two
+column runs at a time on the eight cores).
+
+===========  ====  ==========================================  ===============
+Bench        Runs  Run                                         Wall time a run
+                                                               in CI (min)
+===========  ====  ==========================================  ===============
+function     2     64 words at tt, 131 cycles                  RUN_D_FN64
+function     14    16 words, 35 cycles (five corners, two      RUN_D_FN16
+                   patterns, two mismatch samples at tt)
+retention    10    10 us hold, wake and 16 reads               RUN_D_RET
+startup      5     2 us ramp with the clock running, 4 writes  RUN_D_ST
+                   and reads, 20 us in power-down, 4 reads
+column       15    22 cycles of the extracted column (five     RUN_D_COL
+                   corners, five samples, five in the control
+                   fault's check)
+model        2     (one in the footer fault's check)           about 4
+snm, offset  91    one cell or one amplifier                   under 0.1
+===========  ====  ==========================================  ===============
+
+The sequencer's bench and flow take about a minute each. The CPU that was
+spent twice or for nothing, and what was done about it, is given in the
+following table. The savings are from runs at tt on this machine with seven
+to ten other ngspice runs beside them.
+
+==============================================  ======================================  ==================================
+Cost                                            Change                                  Saving
+==============================================  ======================================  ==================================
+The operating point, about 90 s of a 16-word    One held node a cell and gmin stepping  The operating point takes about
+function run, because ngspice enforces every    at once (design note 22)                25 s
+held node by a search over all the nodes in
+every iteration, and the plain Newton solve
+failed after 100 such iterations
+The retention bench solved its operating point  VGND's DC value from the first point    One operating point a run
+twice, once for its DC reference                of the run
+Eight cycles of reset and wake in every         The bench starts in Active, with the    Six cycles a run (41 to 35 for 16
+function run, which the startup and retention   sequencer's flops and the input         words, 137 to 131 for 64)
+benches cover                                   registers held
+10 us of retention hold at 5 ns steps, about    50 ns steps in the hold, figures        About 1,800 of 4,100 points
+2,000 points with the clock stopped             equal at tt to the last digit
+The column bench at trtol=1                     trtol=3, split at SAE 1.5% and access   205 to 138 s at ss_cold
+                                                2.6% above trtol=1 at ss_cold
+200 ns of idle clock after the startup ramp,    Reset 30 ns after the ramp, accesses    About 7% of the startup run
+two spare edges before the first access and     from the edge after ready, eight entry
+two after Power-down is reached                 edges
+==============================================  ======================================  ==================================
+
+A 16-word function run at tt took 545 s before and 399 s after, with the
+read after an idle cycle added, on the same machine with about eight other
+runs. Several settings that cut the points were tried on ten cycles of the
+function run at tt and not taken, because they moved the access time or
+changed nothing. They are given in the following table, against 11,386
+iterations and 2,671 accepted points at the bench's own setting.
+
+==============================  ==========  ========  ===================================
+Setting                         Iterations  Points    Result
+==============================  ==========  ========  ===================================
+method=trap                     8,820       1,900     DOUT crossing 0.10 ns (6%) later
+chgtol=1e-13                    7,652       1,145     DOUT crossing 0.51 ns (28%) earlier
+itl4=40, abstol=1e-10, TSTEP    11,327 to   2,667 to  no change
+of 1 ns, maxord=4               11,386      2,671
+0.5 ns input edges (16 words)   \-          3,049     5% fewer points against 3,207, and
+                                                      access 40 ps later
+==============================  ==========  ========  ===================================
+
+A shorter startup ramp and 50 ns steps in the startup bench stopped ngspice
+(design note 27), so the startup runs keep their cost. Their ramp is about
+half of it.
+
+9. Continuous integration on the redrawn column
+===============================================
+
+The configurations run side by side with a fixed number of jobs each (the
+macro one a core, the column two), so that the macro's two 64-word runs,
+which signoff starts first, keep about a core each. signoff starts the runs
+in the order of the rows of the limits file, so the startup runs start after
+every function and retention run, and they are the last runs of the macro.
+
+Run C, ``.ci/run`` on a clean clone of commit e55212d with an empty HOME and a
+read-only copy of shared/ beside it, on the eight cores with nothing else
+running, took 2,890 s (48.2 minutes) from start to verdict and 18,508 s of
+user CPU (308 CPU-minutes). The column configuration ended SIGNOFF PASS, and
+the macro's failed, because its startup run at ss_cold stopped in the ramp
+(design note 28). Counted from the start of the macro's sign-off, its
+function runs ended at 30.0 minutes (the two 64-word runs took 30.0 minutes
+each), its retention runs ran from 16.9 to 30.7 minutes, and its startup
+runs from 28.3 to 44.4 minutes, 13.6 to 17.2 minutes each. The faults'
+checks took the last 2.7 minutes.
+
+RUN_D_TEXT
+
+The 35 minutes asked of CI are not met. The macro's sign-off cannot end
+before its two 64-word runs, about 30 minutes with ten runs on the eight
+cores, and its startup runs, which signoff starts last, add about 15 minutes
+after the retention runs. A faster CI needs a startup ramp that ngspice can
+take in fewer steps, or fewer iterations a function cycle.

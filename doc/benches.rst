@@ -52,9 +52,11 @@ retention   Starts in Power-down with the data held, DOUT set to the            
             edge. The host raises ce on the edge after it sees ready and
             reads the run's 16 words in order from there.
 startup     VDDARRAY, VDD and the drivers ramp from zero in 2 us with rst_n     errors, vgnd_settled_mv
-            low and the clock running through the ramp, the reset is
-            released at 2.2 us, four words are written and read,
-            pd_req rises, ten more edges enter Power-down from VGND at VSS,
+            low and the clock running through the ramp, one node of every
+            cell and output latch leaning 200 mV to a fixed pseudo-random
+            side at zero supply. The reset is released at 2.03 us, four
+            words are written and read from the edge after ready rises,
+            pd_req rises, eight more edges enter Power-down from VGND at VSS,
             the clock stops for 20 us, then the macro wakes and reads the
             words again.
 snm         Read butterfly of one cell with WL, BL and BLB at the supply, each  read_snm_mv
@@ -68,6 +70,9 @@ column      The extracted critical column (signoff/column.toml), driven by      
 sa_offset   The extracted sense amplifier behind a selected mux leg, with the   offset_mv
             bit lines split through 2 kohm and SAE from a kit buffer. The
             split of DL minus DLB at which DOUT flips, found by bisection.
+bitline_    AC loads of BL and BLB of the extracted column at 100 MHz, with     bl_off_ff, blb_off_ff,
+load        the mux leg off and on (scripts/bitline_load.py)                    imbalance_off_pct, and
+                                                                                the same with on
 write_      The extracted bitcell holding 1, BLB at the supply and BL driven    write_margin_mv
 margin      through 1 kohm to a level, under a 10 ns word-line pulse. The
             highest BL level that still flips the cell, found by bisection.
@@ -102,7 +107,7 @@ high for 10 ns, the high phase of the 50 MHz clock, and the cell is read
 pulse, so the figure does not include the drop across the 1 kohm. The search
 fails unless BL at 0 writes the cell and BL at the supply does not.
 
-The rows of the two benches in signoff/column.toml are given below. The
+The rows of these benches in signoff/column.toml are given below. The
 goals read_margin_dl_high_mv and read_margin_dl_low_mv hold the column
 bench's smallest split at SAE over its five mismatch samples at ss_cold
 above the offset's mean plus five sigma of its 16 samples, for reads of a 1
@@ -117,6 +122,8 @@ sa_offset_sigma         sigma of 16 samples           ss_cold           stretch,
 column_split            column.split_mv               ss_cold           at least 100 mV
 column_split_mismatch   worst of 5 samples            ss_cold           at least 100 mV
 write_margin            write_margin.write_margin_mv  sf_cold, ss_cold  at least 160 mV
+bitline_balance_off     imbalance_off_pct             all five          at most 2%
+bitline_balance_on      imbalance_on_pct              all five          at most 2%
 ======================  ============================  ================  ========================
 
 The write margin's limit is what threshold shifts of 100 mV against the

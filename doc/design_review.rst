@@ -326,4 +326,5 @@ gives.
        function bench starts in Active, the holds take 50 ns steps, the
        column bench runs at trtol=3, and each configuration runs with a
        fixed number of jobs (doc/cost.rst Section 8).
-     - The CI run on a clean clone recorded in doc/cost.rst Section 8.
+     - The CI runs on a clean clone recorded in doc/cost.rst Section 9,
+       which did not meet the 35 minutes asked (about 48 minutes).

@@ -323,8 +323,9 @@ gives.
    * - CI took 2,822 to 2,884 s here, and 7,235 s on a slower machine with
        another simulation beside it.
      - Each macro run pays its operating point once and cheaply, the
-       function bench starts in Active, the holds take 50 ns steps, the
-       column bench runs at trtol=3, and each configuration runs with a
-       fixed number of jobs (doc/cost.rst Section 8).
+       function bench starts in Active, the retention hold takes 50 ns
+       steps, the column bench runs at trtol=3, the startup bench spends no
+       idle cycles after its ramp, and each configuration runs with a fixed
+       number of jobs (doc/cost.rst Section 8).
      - The CI runs on a clean clone recorded in doc/cost.rst Section 9,
        which did not meet the 35 minutes asked (about 48 minutes).

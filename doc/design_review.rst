@@ -324,7 +324,7 @@ gives.
        another simulation beside it.
      - Each macro run pays its operating point once and cheaply, the
        function bench starts in Active, the retention hold takes 50 ns
-       steps, the column bench runs at trtol=3, the startup bench spends no
+       steps, the column bench runs at trtol=3, the startup bench spends fewer
        idle cycles after its ramp, and each configuration runs with a fixed
        number of jobs (doc/cost.rst Section 8).
      - The CI runs on a clean clone recorded in doc/cost.rst Section 9,

@@ -218,20 +218,20 @@ this machine, depending on how many other runs share it. A 20 ns cycle with
 accesses takes about 95 accepted points and 4.3 iterations a point, most of
 them in the nanosecond after each clock edge, so a function cycle costs 11
 to 14 s. The runs that one CI makes are given in the following table, with
-the wall time of each run in CI run D below (eight macro runs and two
+the wall time of each run in CI run D of Section 9 (eight macro runs and two
 column runs at a time on the eight cores).
 
 ===========  ====  ==========================================  ===============
 Bench        Runs  Run                                         Wall time a run
                                                                in CI (min)
 ===========  ====  ==========================================  ===============
-function     2     64 words at tt, 131 cycles                  RUN_D_FN64
-function     14    16 words, 35 cycles (five corners, two      RUN_D_FN16
+function     2     64 words at tt, 131 cycles                  27.6
+function     14    16 words, 35 cycles (five corners, two      7.3 to 9.8
                    patterns, two mismatch samples at tt)
-retention    10    10 us hold, wake and 16 reads               RUN_D_RET
-startup      5     2 us ramp with the clock running, 4 writes  RUN_D_ST
+retention    10    10 us hold, wake and 16 reads               5.0 to 5.7
+startup      5     2 us ramp with the clock running, 4 writes  8.2 to 13.4
                    and reads, 20 us in power-down, 4 reads
-column       15    22 cycles of the extracted column (five     RUN_D_COL
+column       15    22 cycles of the extracted column (five     2.1 to 3.3
                    corners, five samples, five in the control
                    fault's check)
 model        2     (one in the footer fault's check)           about 4
@@ -307,7 +307,19 @@ each), its retention runs ran from 16.9 to 30.7 minutes, and its startup
 runs from 28.3 to 44.4 minutes, 13.6 to 17.2 minutes each. The faults'
 checks took the last 2.7 minutes.
 
-RUN_D_TEXT
+Run D, the same test on a clean clone of commit fa10ec5, which gives every
+cell and output latch a power-up lean in the startup bench (design note 28),
+took the same course. The column configuration ended SIGNOFF PASS with its
+three faults caught after 26 minutes. The macro's function runs ended at
+27.6 minutes (the two 64-word runs took 27.6 minutes each), its retention
+runs ran from 15.4 to 27.9 minutes and its startup runs from 26.0 to 40.4
+minutes. The startup run at ff_hot stopped with "Timestep too small" 2.21 us
+into the run, during the third write after reset, so the macro's sign-off
+failed. The run was stopped during the faults' checks, about 42 minutes after
+its start, so it has no total time; with the faults' 2.7 minutes and the
+1.5 minutes of set-up and unit tests, it would have taken about 45 minutes.
+The run at e55212d had taken 18,508 s of user CPU (308 CPU-minutes) for
+48.2 minutes.
 
 The 35 minutes asked of CI are not met. The macro's sign-off cannot end
 before its two 64-word runs, about 30 minutes with ten runs on the eight

@@ -56,19 +56,23 @@ that made it.
 |---|---|---|---|---|---|
 | function_tt | 0 bits | 0 wrong bits, both patterns, all 64 words | tt | extracted leaves | A |
 | function | 0 bits | 0 wrong bits, both patterns, 16 words | all five | extracted leaves | A |
-| function_mismatch | 0 bits | 0 wrong bits in both samples, both patterns, 16 words (access 1.668 to 1.695 ns) | tt | extracted leaves | A |
-| read_access | 5 ns | 2.691 ns | ss_cold | extracted leaves | A |
-| read_access_stretch | 3 ns (stretch) | 2.691 ns, met | ss_cold | extracted leaves | A |
-| active_current | 100 uA | 75.87 uA | tt | extracted leaves | A |
+| function_mismatch | 0 bits | 0 wrong bits in both samples, both patterns, 16 words (access 1.610 to 1.688 ns) | tt | extracted leaves | A |
+| read_access | 5 ns | 2.697 ns, the slowest read including the one after an idle cycle | ss_cold | extracted leaves | A |
+| read_access_stretch | 3 ns (stretch) | 2.697 ns, met | ss_cold | extracted leaves | A |
+| active_current | 100 uA | 76.12 uA | tt | extracted leaves | A |
 | retention | 0 bits | 0 wrong bits, both patterns, 16 words | all five | extracted leaves | A |
-| standby_current | 40 nA | 23.70 nA (VDDARRAY 2.59, VDD 15.65, sequencer 5.46) | tt | extracted leaves | A |
-| standby_current_stretch | 500 nA (stretch) | 858 nA, not met | ff_hot | extracted leaves | A |
-| wake | 100 ns | 82.92 ns | ss_cold | extracted leaves | A |
-| startup | 0 bits | 0 wrong bits, with the clock running through a 2 us supply ramp | all five | extracted leaves | A |
-| read_snm_mean | 30 mV | 212.9 mV (mean of 50 samples) | ss_cold, 70 C | extracted bitcell | A |
-| read_snm_5sigma_mv (goal) | 30 mV | 151.5 mV (sigma 12.3 mV) | ss_cold, 70 C | extracted bitcell | A |
-| column_function | 0 bits | 0 wrong bits (smallest split at SAE 318 mV, at ss_cold) | all five | extracted column | B |
-| column_mismatch | 0 bits | 0 wrong bits in five samples (split 298 to 343 mV) | ss_cold | extracted column | B |
+| standby_current | 40 nA | 23.58 nA (VDDARRAY 2.59, VDD 15.52, sequencer 5.46) | tt | extracted leaves | A |
+| standby_current_stretch | 500 nA (stretch) | 854 nA, not met | ff_hot | extracted leaves | A |
+| wake | 100 ns | 82.65 ns | ss_cold | extracted leaves | A |
+| startup | 0 bits | 0 wrong bits at tt, ss_cold, sf_cold and fs_hot; ff_hot stopped, see below | all five | extracted leaves | A |
+| read_snm_mean | 30 mV | 212.2 mV (mean of 50 samples) | ss_cold, 70 C | extracted bitcell | A |
+| read_snm_5sigma_mv (goal) | 30 mV | 147.1 mV (sigma 13.0 mV) | ss_cold, 70 C | extracted bitcell | A |
+| column_function | 0 bits | 0 wrong bits (smallest split at SAE 349 mV, at ss_cold) | all five | extracted column | B |
+| column_mismatch | 0 bits | 0 wrong bits in five samples (split 308 to 380 mV) | ss_cold | extracted column | B |
+| sa_offset (own row) | 5 mV | +2.05 mV | tt, ss_cold | extracted amplifier | B |
+| read margin goals (own) | 0 mV | 187.0 and 163.0 mV (worst split less offset mean and five sigma, sigma 26.6 mV) | ss_cold | extracted column | B |
+| write_margin (own row) | 160 mV | 270.9 mV (307.1 mV at ss_cold) | sf_cold | extracted bitcell | B |
+| bitline balance (own rows) | 2% | 1.14% mux leg off, 1.49% on | all five | extracted column | B |
 | lu_b, wide_metal_space (own rows) | 0 | 0 and 0 | layout | column GDS | B |
 | retention_pfail | 1e-9 | 2.58e-34 at the settled VGND of 106.0 mV (beta 12.16); 1e-9 is reached at 549 mV | ss_cold, 70 C | model on the extracted bitcell | A |
 | model_agreement | 15 mV | 0.04 mV at the final MPFP (VGND 605.7 mV); ngspice gives 20.10, -0.04 and -209.17 mV at 0.9, 1.0 and 1.1 times its shifts | ss_cold, 70 C | model and extracted bitcell | A |
@@ -78,13 +82,15 @@ that made it.
 
 The runs are:
 
-- A: CI's `signoff run signoff/sram.toml` on a clean clone at commit fbdd36c
-  (doc/cost.rst Section 7), which caught the planted footer and sequencer
-  faults and ended SIGNOFF PASS, with the stretch power-down row, which gates
-  nothing, the one item of signoff/pending still open
+- A: CI's `signoff run signoff/sram.toml` on a clean clone at commit fa10ec5
+  (doc/cost.rst Section 9). Every run of it ended except its fault checks,
+  which were not reached: its startup run at ff_hot stopped with "Timestep
+  too small" 2.21 us into the run, so that run has no figure and the macro
+  is not signed off at this commit (signoff/pending)
 - B: CI's `signoff run signoff/column.toml` in the same run, which also found
-  zero DRC errors and an LVS match for the column and each of its five leaves,
-  caught the planted layout and control faults and ended SIGNOFF PASS
+  zero DRC errors and an LVS match for the column and each of its five
+  leaves, caught the planted layout, sense-amplifier and control faults and
+  ended SIGNOFF PASS
 
 Every figure of A and B comes from ngspice, except the model's (Python on
 ngspice runs of the extracted bitcell) and the sequencer's (Icarus,
@@ -97,15 +103,16 @@ given in the following table.
 
 | Corner | Access (ns) | Active current (uA) |
 |---|---|---|
-| tt (64 words) | 1.685 | 75.87 |
-| tt | 1.688 | 75.56 |
-| ss_cold | 2.691 | 66.48 |
-| sf_cold | 2.139 | 67.76 |
-| ff_hot | 1.212 | 88.75 |
-| fs_hot | 2.157 | 67.73 |
+| tt (64 words) | 1.669 | 76.12 |
+| tt | 1.628 | 75.74 |
+| ss_cold | 2.697 | 66.64 |
+| sf_cold | 2.126 | 67.88 |
+| ff_hot | 1.179 | 89.04 |
+| fs_hot | 2.104 | 67.95 |
 
 The function bench runs at the default truncation tolerance, which reads the
-access time 2.7% longer than trtol=1 at ss_cold (doc/cost.rst Section 5).
+access time 2.7% longer than trtol=1 at ss_cold (doc/cost.rst Section 5). Each
+run ends with a read after an idle cycle, the slowest read (design note 23).
 
 In power-down the array's virtual ground settles as given below (run A,
 extracted leaves, pattern 1; pattern 0 is within 0.3%). The currents are the
@@ -114,11 +121,11 @@ of the current that leaves VGND (design note 4).
 
 | Corner | VGND (mV) | Power-down current (nA) | Wake (ns) |
 |---|---|---|---|
-| tt | 119.3 | 23.68 | 81.80 |
-| ss_cold | 138.9 | 1.49 | 82.92 |
-| sf_cold | 162.0 | 14.09 | 82.31 |
-| ff_hot | 208.8 | 858.05 | 81.25 |
-| fs_hot | 110.5 | 85.92 | 82.33 |
+| tt | 119.3 | 23.55 | 81.56 |
+| ss_cold | 138.9 | 1.48 | 82.65 |
+| sf_cold | 162.0 | 14.03 | 82.00 |
+| ff_hot | 208.8 | 853.95 | 81.12 |
+| fs_hot | 110.5 | 85.46 | 82.02 |
 
 The startup bench reads back correctly at every corner. Its supplies ramp
 in 2 us with the host's clock running, because a 200 ns ramp stopped ngspice

@@ -53,8 +53,8 @@ retention   Starts in Power-down with the data held, DOUT set to the            
             reads the run's 16 words in order from there.
 startup     VDDARRAY, VDD and the drivers ramp from zero in 2 us with rst_n     errors, vgnd_settled_mv
             low and the clock running through the ramp, one node of every
-            cell and output latch leaning 200 mV to a fixed pseudo-random
-            side at zero supply. The reset is released at 2.03 us, four
+            cell leaning 200 mV to a fixed pseudo-random side at zero
+            supply. The reset is released at 2.03 us, four
             words are written and read from the edge after ready rises,
             pd_req rises, eight more edges enter Power-down from VGND at VSS,
             the clock stops for 20 us, then the macro wakes and reads the

@@ -576,8 +576,12 @@ them enough gain. Copies of the deck at ss_cold stopped at the same point,
 the step control's. A lean of 20 mV on one node of each cell at zero supply
 moved the stop to 1.303 us, and a lean of 200 mV ran through the ramp.
 
-Fix: the startup deck gives one storage node of every cell and of every
-sense amplifier's output latch 200 mV at zero supply, to a fixed
-pseudo-random side, as mismatch would in silicon. The written words are
-overwritten after reset, so the lean sets only the power-up contents of the
-other words.
+Fix: the startup deck gives one storage node of every cell 200 mV at zero
+supply, to a fixed pseudo-random side, as mismatch would in silicon. The
+written words are overwritten after reset, so the lean sets only the
+power-up contents of the other words. A first version also leaned each sense
+amplifier's output latch, and its run at ff_hot stopped 2.21 us into the run,
+during the third write after reset (CI run at fa10ec5), as did the same deck
+with a lean of 100 mV. With the cells alone leaning, or with another pattern,
+copies of that deck ran past that point at ff_hot and through the ramp at
+ss_cold.

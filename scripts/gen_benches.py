@@ -365,21 +365,18 @@ POWER_UP_LEAN = "200m"
 
 
 def power_up_lean():
-    """A lean on one storage node of every cell and sense-amplifier latch at
-    zero supply, to a fixed pseudo-random side.
+    """A lean on one storage node of every cell at zero supply, to a fixed
+    pseudo-random side.
 
-    The drawn cell and latch are symmetric, so a ramp from zero without
-    mismatch holds them on their metastable point until they all resolve at
-    once and ngspice's step control fails (design note 28). A lean of 20 mV
-    decays before the cells have gain, 200 mV does not. Mismatch gives a
-    real array its lean."""
+    The drawn cell is symmetric, so a ramp from zero without mismatch holds
+    every cell on its metastable point until they all resolve at once and
+    ngspice's step control fails (design note 28). A lean of 20 mV decays
+    before the cells have gain, 200 mV does not. Mismatch gives a real array
+    its lean."""
     draw = random.Random(1)
-    lines = ["* power-up lean of every cell and sense-amplifier latch"]
+    lines = ["* power-up lean of every cell"]
     for _, _, node in cells():
         lines.append(f".ic v({node}.{draw.choice(('q', 'qb'))})={POWER_UP_LEAN}")
-    for bit in range(s.BITS):
-        node = f"xdut.xslice{bit}.xsa"
-        lines.append(f".ic v({node}.{draw.choice(('q', 'qn'))})={POWER_UP_LEAN}")
     return "\n".join(lines)
 
 

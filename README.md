@@ -64,7 +64,7 @@ that made it.
 | standby_current | 40 nA | 23.58 nA (VDDARRAY 2.59, VDD 15.52, sequencer 5.46) | tt | extracted leaves | A |
 | standby_current_stretch | 500 nA (stretch) | 854 nA, not met | ff_hot | extracted leaves | A |
 | wake | 100 ns | 82.65 ns | ss_cold | extracted leaves | A |
-| startup | 0 bits | 0 wrong bits at tt, ss_cold, sf_cold and fs_hot; ff_hot stopped, see below | all five | extracted leaves | A |
+| startup | 0 bits | 0 wrong bits, the clock running through a 2 us supply ramp, every cell leaning 200 mV at zero supply | all five | extracted leaves | E |
 | read_snm_mean | 30 mV | 212.2 mV (mean of 50 samples) | ss_cold, 70 C | extracted bitcell | A |
 | read_snm_5sigma_mv (goal) | 30 mV | 147.1 mV (sigma 13.0 mV) | ss_cold, 70 C | extracted bitcell | A |
 | column_function | 0 bits | 0 wrong bits (smallest split at SAE 349 mV, at ss_cold) | all five | extracted column | B |
@@ -87,6 +87,10 @@ The runs are:
   which were not reached: its startup run at ff_hot stopped with "Timestep
   too small" 2.21 us into the run, so that run has no figure and the macro
   is not signed off at this commit (signoff/pending)
+- E: the startup decks of run A at the five corners with the sense
+  amplifiers' power-up lean taken out, as the committed deck now has it,
+  run with ngspice and judged by `benches/memcheck.py startup` (design note
+  28); no CI run has made them yet
 - B: CI's `signoff run signoff/column.toml` in the same run, which also found
   zero DRC errors and an LVS match for the column and each of its five
   leaves, caught the planted layout, sense-amplifier and control faults and
@@ -127,12 +131,13 @@ of the current that leaves VGND (design note 4).
 | ff_hot | 208.8 | 853.95 | 81.12 |
 | fs_hot | 110.5 | 85.46 | 82.02 |
 
-The startup bench reads back correctly at every corner. Its supplies ramp
-in 2 us with the host's clock running, because a 200 ns ramp stopped ngspice
-at one corner or more with every setting tried (design note 17). Twenty
-microseconds after power-down entry from VGND at VSS, VGND has
-reached 48.8 mV at tt, 208.6 mV at ff_hot and 110.2 mV at fs_hot, but
--10.9 mV at ss_cold (run A, extracted leaves). VGND goes below VSS at the
+The startup bench reads back correctly at every corner (run E). Its
+supplies ramp in 2 us with the host's clock running, because shorter ramps
+stopped ngspice at one corner or more (design notes 17 and 27), and every
+cell leans 200 mV to a fixed side at zero supply, because the symmetric cell
+otherwise powers up on its metastable point (design note 28). Twenty
+microseconds after power-down entry from VGND at VSS, VGND has reached
+208.6 mV at ff_hot, but -10.9 mV at ss_cold (run E, extracted leaves). VGND goes below VSS at the
 entry because the sleep switch's gate-drain overlap couples the fall of
 RELEASE into it, and at ss_cold the array's leakage recharges it far more
 slowly than the bench's hold (design note 12).

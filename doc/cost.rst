@@ -319,7 +319,9 @@ failed. The run was stopped during the faults' checks, about 42 minutes after
 its start, so it has no total time; with the faults' 2.7 minutes and the
 1.5 minutes of set-up and unit tests, it would have taken about 45 minutes.
 The run at e55212d had taken 18,508 s of user CPU (308 CPU-minutes) for
-48.2 minutes.
+48.2 minutes. The startup deck now leans the cells alone (design note 28),
+and its runs at the five corners were made by hand (README run E); no CI
+run has been made of that commit yet.
 
 The 35 minutes asked of CI are not met. The macro's sign-off cannot end
 before its two 64-word runs, about 30 minutes with ten runs on the eight

@@ -137,7 +137,8 @@ stopped ngspice at one corner or more (design notes 17 and 27), and every
 cell leans 200 mV to a fixed side at zero supply, because the symmetric cell
 otherwise powers up on its metastable point (design note 28). Twenty
 microseconds after power-down entry from VGND at VSS, VGND has reached
-208.6 mV at ff_hot, but -10.9 mV at ss_cold (run E, extracted leaves). VGND goes below VSS at the
+48.5 mV at tt, 208.6 mV at ff_hot, 110.1 mV at fs_hot and 5.8 mV at sf_cold,
+but -10.9 mV at ss_cold (run E, extracted leaves). VGND goes below VSS at the
 entry because the sleep switch's gate-drain overlap couples the fall of
 RELEASE into it, and at ss_cold the array's leakage recharges it far more
 slowly than the bench's hold (design note 12).

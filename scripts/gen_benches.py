@@ -189,10 +189,8 @@ SAVED = ("v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(din0) v(din1)
          "v(xdut.vgnd) vvdda#branch vvdd#branch vvddseq#branch")
 
 
-def control(name, before=""):
+def control(name):
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    if before:
-        lines.append(before)
     lines.append(wrap(f"save {SAVED}"))
     lines.append("run")
     lines.append(wrap(f"wrdata {name}.txt {SAVED}"))

@@ -86,9 +86,9 @@ at the access time after the rising edge that registers the read.
 Figure                      Limit       Value        Corner      Source            Run
 ==========================  ==========  ===========  ==========  ================  ===
 Clock                       50 MHz      50 MHz       all         extracted leaves  A
-Read access, edge to DOUT   5 ns        2.691 ns     ss_cold     extracted leaves  A
-Read access at typical      \-          1.685 ns     tt          extracted leaves  A
-Wake, pd_req to first read  100 ns      82.92 ns     ss_cold     extracted leaves  A
+Read access, edge to DOUT   5 ns        2.697 ns     ss_cold     extracted leaves  A
+Read access at typical      \-          1.669 ns     tt          extracted leaves  A
+Wake, pd_req to first read  100 ns      82.65 ns     ss_cold     extracted leaves  A
 Sequencer setup slack       0 ns min    1.502 ns     slow        routed            A
 Sequencer hold slack        0 ns min    0.132 ns     fast        routed            A
 ==========================  ==========  ===========  ==========  ================  ===
@@ -106,13 +106,13 @@ typical (tt, 1.20 V, 27 C) unless stated.
 ==================================  ======  ===============  ================  ===
 Mode                                Limit   Current          Source            Run
 ==================================  ======  ===============  ================  ===
-Active, alternating read and write  100 uA  75.87 uA         extracted leaves  A
-Power-down, clock stopped           40 nA   23.70 nA         extracted leaves  A
-Power-down at ff_hot (stretch)      500 nA  858 nA, not met  extracted leaves  A
+Active, alternating read and write  100 uA  76.12 uA         extracted leaves  A
+Power-down, clock stopped           40 nA   23.58 nA         extracted leaves  A
+Power-down at ff_hot (stretch)      500 nA  854 nA, not met  extracted leaves  A
 Reset, clock stopped                \-      27.83 nA         extracted leaves  R
 ==================================  ======  ===============  ================  ===
 
-The power-down current divides into 2.59 nA on VDDARRAY, 15.65 nA on VDD
+The power-down current divides into 2.59 nA on VDDARRAY, 15.52 nA on VDD
 and 5.46 nA for the sequencer, and the reset current into 5.20, 15.63 and
 7.01 nA. In reset the footer is closed, so the cells see the full supply and the
 array draws twice its power-down current. Most of the power-down current is
@@ -130,22 +130,22 @@ Row                      Limit   Figure                                      Cor
 function_tt              0 bits  0, both patterns, all 64 words              tt             extracted leaves   A
 function                 0 bits  0, both patterns, 16 words                  all five       extracted leaves   A
 function_mismatch        0 bits  0 in two samples                            tt             extracted leaves   A
-read_access              5 ns    2.691 ns                                    ss_cold        extracted leaves   A
-read_access_stretch      3 ns    2.691 ns                                    ss_cold        extracted leaves   A
-active_current           100 uA  75.87 uA                                    tt             extracted leaves   A
+read_access              5 ns    2.697 ns                                    ss_cold        extracted leaves   A
+read_access_stretch      3 ns    2.697 ns                                    ss_cold        extracted leaves   A
+active_current           100 uA  76.12 uA                                    tt             extracted leaves   A
 retention                0 bits  0, both patterns, 16 words                  all five       extracted leaves   A
-standby_current          40 nA   23.70 nA                                    tt             extracted leaves   A
-standby_current_stretch  500 nA  858 nA, not met                             ff_hot         extracted leaves   A
-wake                     100 ns  82.92 ns                                    ss_cold        extracted leaves   A
-startup                  0 bits  0                                           all five       extracted leaves   A
-read_snm_mean            30 mV   212.9 mV (50 samples)                       ss_cold, 70 C  extracted bitcell  A
-read_snm_5sigma (goal)   30 mV   151.5 mV (sigma 12.3 mV)                    ss_cold, 70 C  extracted bitcell  A
+standby_current          40 nA   23.58 nA                                    tt             extracted leaves   A
+standby_current_stretch  500 nA  854 nA, not met                             ff_hot         extracted leaves   A
+wake                     100 ns  82.65 ns                                    ss_cold        extracted leaves   A
+startup                  0 bits  0                                           all five       extracted leaves   E
+read_snm_mean            30 mV   212.2 mV (50 samples)                       ss_cold, 70 C  extracted bitcell  A
+read_snm_5sigma (goal)   30 mV   147.1 mV (sigma 13.0 mV)                    ss_cold, 70 C  extracted bitcell  A
 retention_pfail          1e-9    2.58e-34 at VGND 106.0 mV (beta 12.16)      ss_cold, 70 C  model              A
 model_agreement          15 mV   0.04 mV (at the final MPFP, VGND 605.7 mV)  ss_cold, 70 C  model              A
 seq_bench, seq_reset     0       0 failures, 0 unknown outputs               \-             RTL                A
 seq_route                0       0 violations                                \-             routed             A
-column_function          0 bits  0 (smallest split at SAE 318 mV)            all five       extracted column   B
-column_mismatch          0 bits  0 in five samples (split 298 to 343 mV)     ss_cold        extracted column   B
+column_function          0 bits  0 (smallest split at SAE 349 mV)            all five       extracted column   B
+column_mismatch          0 bits  0 in five samples (split 308 to 380 mV)     ss_cold        extracted column   B
 =======================  ======  ==========================================  =============  =================  ===
 
 7. Curves
@@ -208,7 +208,7 @@ the defect densities of a 90 nm study stand in for aging data of this kit
 ----------
 
 The drawn critical column (layout/sram_column.tcl) is shown below. The
-bitcell's pitch is 5.00 by 1.20 um and the column's bounding box 489.4 um2.
+bitcell's pitch is 4.62 by 1.20 um and the column's bounding box 530.8 um2.
 
 .. image:: sram_critical_column.png
 
@@ -216,14 +216,19 @@ bitcell's pitch is 5.00 by 1.20 um and the column's bounding box 489.4 um2.
 =======
 
 The runs that made the figures are listed below. ``make datasheet`` repeats
-runs R, S, P and M and redraws the plots of Section 7.
+runs R, S, P and M and redraws the plots of Section 7. The plots and the
+figures of runs R, S, P and M were made before the redraw of the column
+(design notes 23 to 28) and have not been made again.
 
 ===  ========================================================================
 Run  Command
 ===  ========================================================================
 A    CI's ``signoff run signoff/sram.toml`` on a clean clone at commit
-     fbdd36c (CPU cost record, Section 7)
+     fa10ec5 (CPU cost record, Section 9); its startup run at ff_hot
+     stopped, and its fault checks were not reached
 B    CI's ``signoff run signoff/column.toml`` in the same run
+E    the startup decks of run A with the sense amplifiers' power-up lean
+     taken out, as committed, run by hand with ngspice at the five corners
 R    ``signoff sim benches/datasheet/sram.toml reset --corner tt --samples 0``
 S    ``signoff sim signoff/sram.toml snm --corner ss_cold --at temp=70
      --samples 0``
